@@ -1,0 +1,53 @@
+vddok block bench: thresholds, dip response and static current
+
+* SUPPLIES
+* VDDH comes up first, then a slow VDD ramp, a 20 us dip to 0 and a slow ramp down.
+vvddh vddh 0 pwl(0 0 50u {vddh})
+vvdd vdd 0 pwl(0 0 100u 0 300u {vdd} 450u {vdd} 451u 0 471u 0 472u {vdd} 600u {vdd} 800u 0)
+vokh vddh okh 0
+vokl vdd okl 0
+
+* DEVICE UNDER TEST
+xdut okl off okh 0 vddok
+
+* LOAD
+* OFF pins of the nine shifters
+xload1 0 load1 load1b off vdd vddh 0 lsup
+xload2 0 load2 load2b off vdd vddh 0 lsup
+xload3 0 load3 load3b off vdd vddh 0 lsup
+xload4 0 load4 load4b off vdd vddh 0 lsup
+xload5 0 load5 load5b off vdd vddh 0 lsup
+xload6 0 load6 load6b off vdd vddh 0 lsup
+xload7 0 load7 load7b off vdd vddh 0 lsup
+xload8 0 load8 load8b off vdd vddh 0 lsup
+xload9 0 load9 load9b off vdd vddh 0 lsup
+
+.save v(vdd) v(vddh) v(off) i(vokh) i(vokl)
+.tran 100n 850u
+
+* THRESHOLDS
+.meas tran t_on when v(off)={vddh/2} fall=1
+.meas tran vdd_on_v find v(vdd) when v(off)={vddh/2} fall=1
+.meas tran t_off when v(off)={vddh/2} rise=1 td=600u
+.meas tran vdd_off_v find v(vdd) when v(off)={vddh/2} rise=1 td=600u
+
+* POWER-UP
+* OFF must follow VDDH while VDD is still at 0.
+.meas tran off_powerup_v find v(off) at=40u
+.meas tran vddh_powerup_v find v(vddh) at=40u
+
+* DIP RESPONSE
+* From the start of the 1 us VDD fall, and from the start of its recovery
+.meas tran t_dip trig at=450u targ v(off) val={vddh/2} rise=1 td=400u
+.meas tran t_recover trig at=471u targ v(off) val={vddh/2} fall=1 td=460u
+.meas tran off_response_us param='t_dip*1e6'
+.meas tran off_release_us param='t_recover*1e6'
+
+* STATIC CURRENT
+.meas tran ivddh_up avg i(vokh) from=350u to=440u
+.meas tran ivdd_up avg i(vokl) from=350u to=440u
+.meas tran ivddh_down avg i(vokh) from=60u to=95u
+.meas tran static_up_na param='1e9*(ivddh_up + ivdd_up)'
+.meas tran static_down_na param='1e9*ivddh_down'
+
+.end

@@ -1,0 +1,208 @@
+"""Figures of the whole-circuit benches, from the tables that the decks write."""
+
+from dataclasses import dataclass
+
+from .waveforms import WaveformError, column, edges, integral, pulses, value_at
+
+ELECTRODE_FARAD = 100e-9
+PHASE_SECONDS = 50e-6
+PHASE_GUARD = 5e-6        # switch and sink tails after the phase signal falls
+SETTLE_AFTER_PHASE = 20e-6
+COPY_RATIO = 50           # balance transistor over the hold diode
+
+
+@dataclass
+class Frame:
+    phase1: tuple
+    phase2: tuple
+    sample_end: float
+    charge1: float       # cathodic charge out of EL, coulomb
+    charge2: float       # anodic charge into EL, coulomb
+    difference: float    # EL minus ELCOM when the hold switch opens, volt
+    elcom: float         # ELCOM when the hold switch opens, volt
+    injected1: bool
+    injected2: bool
+
+
+def frames(table):
+    time = column(table, "time")
+    current = column(table, "i(vel)")
+    phase1 = pulses(time, column(table, "v(ph1_a)"))
+    phase2 = pulses(time, column(table, "v(ph2_a)"))
+    samples = pulses(time, column(table, "v(smp_a)"))
+    inject = pulses(time, column(table, "v(inj_a)")) if "v(inj_a)" in table else []
+    result = []
+    for start1, end1 in phase1:
+        second = [p for p in phase2 if p[0] > end1]
+        before = [s for s in samples if s[1] < start1]
+        if not second or not before:
+            continue
+        start2, end2 = second[0]
+        if end2 + PHASE_GUARD > time[-1]:
+            continue
+        sample_end = before[-1][1]
+        charge1 = -integral(time, current, start1, end1 + PHASE_GUARD)
+        charge2 = integral(time, current, start2, end2 + PHASE_GUARD)
+        difference = (value_at(time, column(table, "v(el)"), sample_end)
+                      - value_at(time, column(table, "v(elcom)"), sample_end))
+        elcom = value_at(time, column(table, "v(elcom)"), sample_end)
+        injected1 = any(start1 - 1e-6 < s < end1 for s, _ in inject)
+        injected2 = any(start2 - 1e-6 < s < end2 for s, _ in inject)
+        result.append(Frame((start1, end1), (start2, end2), sample_end, charge1, charge2,
+                            difference, elcom, injected1, injected2))
+    return result
+
+
+def need_frames(found, count):
+    if len(found) < count:
+        raise WaveformError(f"{len(found)} whole frames in the record, {count} needed")
+    return found[:count]
+
+
+def residual_nc(table, cycles=6):
+    """Electrode charge after the last phase of the given cycle, magnitude."""
+    last = need_frames(frames(table), cycles)[-1]
+    time = column(table, "time")
+    when = last.phase2[1] + SETTLE_AFTER_PHASE
+    voltage = (value_at(time, column(table, "v(ncap)"), when)
+               - value_at(time, column(table, "v(elcom)"), when))
+    return abs(voltage) * ELECTRODE_FARAD * 1e9
+
+
+def charge_error_pct(table, istim):
+    """Largest error of either phase's charge against istim times 50 us."""
+    if istim <= 0:
+        raise WaveformError("stimulation current must be positive")
+    first = need_frames(frames(table), 1)[0]
+    target = istim * PHASE_SECONDS
+    return max(abs(first.charge1 - target), abs(first.charge2 - target)) / target * 100.0
+
+
+def balance_charge(frame, reference):
+    """Charge that the balance added to the injecting phase of a frame.
+
+    The reference is a frame at the same stimulation current with bal_en low.
+    Phase 1 injects for EL above ELCOM, phase 2 for EL below."""
+    if frame.difference >= 0:
+        return frame.charge1 - reference.charge1
+    return frame.charge2 - reference.charge2
+
+
+def slope_ua_per_mv(small, large, reference):
+    """Balance transconductance from two frames of one sign, uA/mV."""
+    delta_v = abs(large.difference) - abs(small.difference)
+    if (small.difference >= 0) != (large.difference >= 0) or abs(delta_v) < 1e-3:
+        raise WaveformError("slope needs two differences of one sign, 1 mV or more apart")
+    delta_q = balance_charge(large, reference) - balance_charge(small, reference)
+    return delta_q / PHASE_SECONDS / delta_v * 1e-3 * 1e6
+
+
+def check_common_mode(found, vcm, tolerance=10e-3):
+    """A gm run is void when ELCOM misses vcm at the hold switch opening."""
+    for frame in found:
+        if abs(frame.elcom - vcm) > tolerance:
+            raise WaveformError(
+                f"void run: ELCOM {frame.elcom:.4f} V at {frame.sample_end:.6g} s, vcm {vcm} V")
+
+
+def gm_figures(table, vcm):
+    """Slopes for each sign and stimulation current.
+
+    The record holds, for each current, a frame with bal_en low and then frames
+    with bal_en high at +25, +50, -25 and -50 mV."""
+    found = need_frames(frames(table), 10)
+    check_common_mode(found, vcm)
+    slopes = {}
+    for label, group in (("200u", found[0:5]), ("1m", found[5:10])):
+        reference, plus25, plus50, minus25, minus50 = group
+        if reference.injected1 or reference.injected2:
+            raise WaveformError("reference frame injected with bal_en low")
+        slopes[f"pos_{label}"] = slope_ua_per_mv(plus25, plus50, reference)
+        slopes[f"neg_{label}"] = slope_ua_per_mv(minus25, minus50, reference)
+    return slopes
+
+
+def ripple_shift_pct(table):
+    """Largest change of the phase-1 balance charge with ripple on.
+
+    For each current the record holds four frames at +40 mV: bal_en low and
+    high with ripple off, then bal_en low and high with ripple on."""
+    found = need_frames(frames(table), 8)
+    shifts = []
+    for group in (found[0:4], found[4:8]):
+        quiet = group[1].charge1 - group[0].charge1
+        noisy = group[3].charge1 - group[2].charge1
+        if quiet <= 0:
+            raise WaveformError("no balance charge without ripple")
+        shifts.append(abs(noisy - quiet) / quiet * 100.0)
+    return max(shifts)
+
+
+def droop_pct(table, copy_ratio=COPY_RATIO, before_end=0.5e-6):
+    """Largest change of the balance current from the hold switch opening to
+    the end of its injecting phase, against copy_ratio times IABS at the opening."""
+    time = column(table, "time")
+    iabs = column(table, "i(v.xdut.vprobe_iabs)")
+    balance = column(table, "i(v.xdut.vprobe_bal)")
+    found = need_frames(frames(table), 2)
+    droops = []
+    for frame in found:
+        window = frame.phase2 if frame.difference < 0 else frame.phase1
+        reference = copy_ratio * value_at(time, iabs, frame.sample_end)
+        end = value_at(time, balance, window[1] - before_end)
+        if reference <= 0:
+            raise WaveformError("no IABS current at the hold switch opening")
+        droops.append(abs(end - reference) / reference * 100.0)
+    return max(droops)
+
+
+def average_power_uw(table, start, end, pairs):
+    """Average of the sum of supply power over [start, end].
+
+    pairs: (voltage column, current column) for each supply, the current
+    being that of a 0 V ammeter whose positive node faces the supply."""
+    time = column(table, "time")
+    total = 0.0
+    for voltage, current in pairs:
+        power = column(table, voltage) * column(table, current)
+        total += integral(time, power, start, end)
+    return total / (end - start) * 1e6
+
+
+def charge_outside_phases_nc(table, guard=2e-6):
+    """Charge through the electrode outside the phase windows, absolute."""
+    time = column(table, "time")
+    current = abs(column(table, "i(vel)"))
+    windows = sorted(pulses(time, column(table, "v(ph1_a)"))
+                     + pulses(time, column(table, "v(ph2_a)")))
+    total = 0.0
+    start = float(time[0])
+    for begin, end in windows:
+        if begin > start:
+            total += integral(time, current, start, begin)
+        start = max(start, end + guard)
+    if start < time[-1]:
+        total += integral(time, current, start, float(time[-1]))
+    return total * 1e9
+
+
+def thresholds_mv(table):
+    """Dead-zone thresholds from a slow ramp: EL minus ELCOM where UP first
+    rises after cmp rises, and the magnitude of it where DN first rises. An
+    output already high when cmp rises has no threshold to give."""
+    time = column(table, "time")
+    difference = column(table, "v(el)") - column(table, "v(elcom)")
+    level = 0.5 * float(column(table, "v(vdd_ip)").max())
+    compare = edges(time, column(table, "v(cmp_a)"), True, level)
+    if not compare:
+        raise WaveformError("cmp never rose")
+    found = []
+    for name in ("v(up)", "v(dn)"):
+        signal = column(table, name)
+        if value_at(time, signal, compare[0]) > level:
+            raise WaveformError(f"{name} already high when cmp rose")
+        rises = [t for t in edges(time, signal, True, level) if t > compare[0]]
+        if not rises:
+            raise WaveformError(f"{name} never rose during the ramp")
+        found.append(value_at(time, difference, rises[0]) * 1e3)
+    return found[0], -found[1]

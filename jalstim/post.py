@@ -1,0 +1,92 @@
+"""Print a bench's figures from the table its deck wrote, as name = number.
+
+Usage: python3 -m jalstim.post BENCH [TABLE]
+The table defaults to BENCH.dat in $SIGNOFF_DIR (the run's folder)."""
+
+import os
+import sys
+
+from . import measure
+from .waveforms import WaveformError, read_table
+
+
+def parameter(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise WaveformError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def train(table):
+    return [("residual_nc", measure.residual_nc(table))]
+
+
+def stim(table):
+    return [("charge_error_pct", measure.charge_error_pct(table, parameter("istim")))]
+
+
+def gm(table):
+    slopes = measure.gm_figures(table, parameter("vcm"))
+    figures = [("gm_ua_per_mv", value) for value in slopes.values()]
+    figures += [(f"gm_{label}", value) for label, value in slopes.items()]
+    return figures
+
+
+def ripple(table):
+    return [("shift_pct", measure.ripple_shift_pct(table))]
+
+
+def droop(table):
+    return [("droop_pct", measure.droop_pct(table))]
+
+
+def power(table):
+    found = measure.need_frames(measure.frames(table), 2)
+    pairs = [("v(vdda_n)", "i(vsup_a)"), ("v(vdd_ip)", "i(vmeas_core)")]
+    period = 1e-3
+    acting = measure.average_power_uw(table, found[0].phase1[0] - 60e-6,
+                                      found[0].phase1[0] - 60e-6 + period, pairs)
+    idle = measure.average_power_uw(table, found[1].phase1[0] - 60e-6,
+                                    found[1].phase1[0] - 60e-6 + period, pairs)
+    return [("power_uw", max(acting, idle)), ("power_acting_uw", acting),
+            ("power_idle_uw", idle)]
+
+
+def startup(table):
+    return [("dc_charge_nc", measure.charge_outside_phases_nc(table))]
+
+
+def deadzone(table):
+    upper, lower = measure.thresholds_mv(table)
+    return [("upper_mv", upper), ("lower_mv", lower)]
+
+
+BENCHES = {function.__name__: function
+           for function in (train, stim, gm, ripple, droop, power, startup, deadzone)}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m jalstim.post {{{'|'.join(BENCHES)}}} [TABLE]", file=sys.stderr)
+        return 2
+    bench = argv[1]
+    if len(argv) == 3:
+        path = argv[2]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, f"{bench}.dat")
+    try:
+        figures = BENCHES[bench](read_table(path))
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,251 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from jalstim import measure
+from jalstim.waveforms import WaveformError, integral, read_table
+
+from synthetic import record, write
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def plain(difference, current=1e-3, **keys):
+    frame = {"difference": difference, "current1": current, "current2": current}
+    frame.update(keys)
+    return frame
+
+
+# TABLES
+
+def test_round_trip(tmp_path):
+    table = record([plain(0.01)])
+    write(table, tmp_path / "x.dat")
+    again = read_table(tmp_path / "x.dat")
+    assert np.allclose(again["i(vel)"], table["i(vel)"])
+
+
+@pytest.mark.parametrize("name", ["garbled.dat", "no_data.dat", "short_row.dat", "missing.dat"])
+def test_bad_tables_fail(name):
+    with pytest.raises(WaveformError):
+        read_table(os.path.join(CASES, name))
+
+
+def test_integral_known_answer():
+    time = np.linspace(0.0, 100e-6, 1001)
+    current = np.where(time < 50e-6, 1e-3, 0.0)
+    assert integral(time, current, 0.0, 100e-6) == pytest.approx(50e-9, rel=1e-2)
+
+
+# PHASE CHARGE
+
+def test_phase_charges_and_signs():
+    found = measure.frames(record([plain(0.0, current=1e-3)]))
+    assert len(found) == 1
+    assert found[0].charge1 == pytest.approx(50e-9, rel=1e-3)
+    assert found[0].charge2 == pytest.approx(50e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("first,second", [(0.9e-3, 1e-3), (1e-3, 0.9e-3)])
+def test_charge_error_takes_worse_phase(first, second):
+    table = record([{"difference": 0.0, "current1": first, "current2": second}])
+    assert measure.charge_error_pct(table, 1e-3) == pytest.approx(10.0, abs=0.1)
+
+
+def test_charge_error_sees_half_current():
+    table = record([plain(0.0, current=0.5e-3)])
+    assert measure.charge_error_pct(table, 1e-3) == pytest.approx(50.0, abs=0.2)
+
+
+def test_charge_error_needs_a_frame():
+    table = record([plain(0.0)])
+    table["v(ph2_a)"][:] = 0.0
+    with pytest.raises(WaveformError):
+        measure.charge_error_pct(table, 1e-3)
+
+
+# RESIDUAL
+
+@pytest.mark.parametrize("difference", [0.05, -0.05])
+def test_residual_is_magnitude(difference):
+    table = record([plain(0.1)] * 5 + [plain(difference)])
+    assert measure.residual_nc(table) == pytest.approx(5.0, rel=1e-6)
+
+
+def test_residual_needs_six_cycles():
+    with pytest.raises(WaveformError):
+        measure.residual_nc(record([plain(0.1)] * 5))
+
+
+# BALANCE TRANSCONDUCTANCE
+
+def gm_record(gm_ua_per_mv, vcm=1.75, stim=1e-3):
+    frames = []
+    for current in (0.2e-3, 1e-3):
+        frames.append(plain(0.05, current=current))
+        for difference in (0.025, 0.05, -0.025, -0.05):
+            extra = gm_ua_per_mv * 1e3 * abs(difference) * 1e-6
+            frame = plain(difference, current=current)
+            if difference > 0:
+                frame.update(current1=current + extra, inject=1)
+            else:
+                frame.update(current2=current + extra, inject=2)
+            frames.append(frame)
+    return record(frames, vcm=vcm)
+
+
+def test_gm_known_answer():
+    slopes = measure.gm_figures(gm_record(2.0), 1.75)
+    assert set(slopes) == {"pos_200u", "neg_200u", "pos_1m", "neg_1m"}
+    for value in slopes.values():
+        assert value == pytest.approx(2.0, rel=2e-3)
+
+
+def test_gm_half():
+    for value in measure.gm_figures(gm_record(1.0), 1.75).values():
+        assert value == pytest.approx(1.0, rel=2e-3)
+
+
+def test_gm_void_when_elcom_misses_vcm():
+    with pytest.raises(WaveformError, match="void"):
+        measure.gm_figures(gm_record(2.0, vcm=1.77), 1.75)
+
+
+def test_slope_refuses_mixed_signs():
+    found = measure.frames(gm_record(2.0))
+    with pytest.raises(WaveformError):
+        measure.slope_ua_per_mv(found[1], found[3], found[0])
+
+
+# RIPPLE
+
+def ripple_record(quiet_extra, noisy_extra):
+    frames = []
+    for current, noisy in zip((0.2e-3, 1e-3), noisy_extra):
+        for extra in (0.0, quiet_extra, 0.0, noisy):
+            frame = plain(0.04, current=current)
+            frame["current1"] = current + extra
+            if extra:
+                frame["inject"] = 1
+            frames.append(frame)
+    return record(frames)
+
+
+@pytest.mark.parametrize("noisy", [(88e-6, 80e-6), (80e-6, 88e-6)])
+def test_ripple_takes_worse_current(noisy):
+    assert measure.ripple_shift_pct(ripple_record(80e-6, noisy)) == pytest.approx(10.0, abs=0.1)
+
+
+def test_ripple_shift_is_magnitude():
+    assert measure.ripple_shift_pct(ripple_record(80e-6, (64e-6, 80e-6))) == pytest.approx(20.0, abs=0.1)
+
+
+# DROOP
+
+@pytest.mark.parametrize("ends", [(39e-6, 190e-6), (38e-6, 200e-6)])
+def test_droop_takes_worse_frame(ends):
+    frames = [plain(-0.02, inject=2, iabs=0.8e-6, balance_end=ends[0]),
+              plain(-0.1, inject=2, iabs=4e-6, balance_end=ends[1])]
+    expected = max(abs(ends[0] - 40e-6) / 40e-6, abs(ends[1] - 200e-6) / 200e-6) * 100
+    assert measure.droop_pct(record(frames)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_droop_without_reference_fails():
+    frames = [plain(-0.02, inject=2, balance_end=40e-6)] * 2
+    with pytest.raises(WaveformError):
+        measure.droop_pct(record(frames))
+
+
+# POWER AND START-UP
+
+def test_average_power_known_answer():
+    def supplies(time):
+        return {"v(vdda_n)": np.full_like(time, 5.0), "ia": np.full_like(time, 2e-6)}
+    table = record([plain(0.0)], extra=supplies)
+    assert measure.average_power_uw(table, 0.0, 1e-3, [("v(vdda_n)", "ia")]) == pytest.approx(10.0)
+
+
+def test_charge_outside_phases_known_answer():
+    table = record([plain(0.0), plain(0.0)])
+    time = table["time"]
+    table["i(vel)"] = table["i(vel)"] + np.where((time >= 500e-6) & (time < 700e-6), -5e-6, 0.0)
+    assert measure.charge_outside_phases_nc(table) == pytest.approx(1.0, rel=1e-2)
+
+
+def test_phases_are_not_counted_outside():
+    assert measure.charge_outside_phases_nc(record([plain(0.0)] * 2)) == pytest.approx(0.0, abs=1e-3)
+
+
+# DEAD ZONE
+
+VDD = 1.8
+
+
+def ramp_table(upper, lower):
+    time = np.arange(0.0, 930e-6, 0.1e-6)
+    difference = np.interp(time, [0, 20e-6, 320e-6, 920e-6, 930e-6], [0, 0, 0.03, -0.03, -0.03])
+    up = np.where(difference > upper, VDD, 0.0)
+    down = np.where(difference < -lower, VDD, 0.0)
+    compare = np.where(time >= 15e-6, VDD, 0.0)
+    # start-up glitch on both outputs before cmp rises, which must be ignored
+    glitch = np.where((time > 5.6e-6) & (time < 5.8e-6), VDD, 0.0)
+    return {"time": time, "v(el)": 1.75 + difference, "v(elcom)": np.full_like(time, 1.75),
+            "v(up)": np.maximum(up, glitch), "v(dn)": np.maximum(down, glitch),
+            "v(cmp_a)": compare, "v(vdd_ip)": np.full_like(time, VDD)}
+
+
+@pytest.mark.parametrize("upper,lower", [(0.014, 0.012), (0.012, 0.014)])
+def test_thresholds_known_answer(upper, lower):
+    found = measure.thresholds_mv(ramp_table(upper, lower))
+    assert found == pytest.approx((upper * 1e3, lower * 1e3), abs=0.05)
+
+
+def test_thresholds_fail_when_high_at_compare():
+    table = ramp_table(0.014, 0.012)
+    table["v(up)"][:] = VDD
+    with pytest.raises(WaveformError):
+        measure.thresholds_mv(table)
+
+
+def test_thresholds_fail_without_decision():
+    table = ramp_table(0.014, 0.012)
+    table["v(dn)"][:] = 0.0
+    with pytest.raises(WaveformError):
+        measure.thresholds_mv(table)
+
+
+# COMMAND
+
+def test_post_prints_figures(tmp_path):
+    write(record([plain(0.0, current=0.95e-3)]), tmp_path / "stim.dat")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_ISTIM="1e-3",
+                       PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.split("=")
+    assert name.strip() == "charge_error_pct"
+    assert float(value) == pytest.approx(5.0, abs=0.01)
+
+
+def test_post_fails_on_garbled_table(tmp_path):
+    (tmp_path / "stim.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_ISTIM="1e-3",
+                       PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "charge_error_pct" not in result.stdout
+
+
+def test_post_fails_without_parameter(tmp_path):
+    write(record([plain(0.0)]), tmp_path / "stim.dat")
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_ISTIM"}
+    environment.update(SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
