@@ -12,7 +12,11 @@ build/rtl/sequencer: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-rtl: build/rtl/sequencer
+build/rtl/clock.vec: jalstim/clock.py
+	mkdir -p build/rtl
+	$(PYTHON) -m jalstim.clock $@ 20
+
+rtl: build/rtl/sequencer build/rtl/clock.vec
 
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.

@@ -2,6 +2,9 @@ jalstim balance current droop over the hold
 * Two frames in the frame's own order with injection in phase 2, at -20 mV
 * and -100 mV, 1 mA.
 .param vcm=1.75 trst=22u
+* Gear integration, because the trapezoidal rule rings on the probe currents
+* from one time step to the next.
+.option method=gear
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}

@@ -93,5 +93,22 @@ Sequencer and benches
 - **Time reversal in the Icarus shim.** With a 1 us print step ngspice rolled
   back a rejected step past a digital event and the run stopped with an
   error. The benches keep a 100 ns step.
+- **Frames at twice their rate under ripple.** With the bench clock passed
+  through a kit buffer and an adc_bridge into d_cosim, the frame counter ran
+  at twice its rate while the 20 MHz ripple was on, and the ripple bench read
+  a shift of 159% from frames with 25 us phases. A deck with only the clock
+  path and the sequencer showed the same, and with the clock from a digital
+  source it did not. The most likely cause is that ngspice rejects many time
+  steps under the ripple and a bridged clock edge reaches Icarus again when
+  the step is redone. The sequencer's clock is now an XSPICE digital source
+  (build/rtl/clock.vec, written by jalstim/clock.py), the outputs still reach
+  the stimulator through kit buffers, and every measurement voids a frame
+  whose phases, gap or hold-to-phase time differ from the frame table by more
+  than 1 us.
+- **Probe currents ring.** Under the trapezoidal rule the balance and IABS
+  probe currents alternated by up to 30% from one time step to the next, and
+  a droop read at single points gave 14% at ff_hot. The droop deck uses Gear
+  integration and the measurement averages both currents over 1 us, which
+  gives 0.37% at ff_hot. Phase charges are integrals and were not affected.
 - **A node named ne.** ngspice read ``v(ne)`` in a wrdata list as the
   not-equal operator. The electrode's capacitor node is ncap.

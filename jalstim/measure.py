@@ -9,6 +9,8 @@ PHASE_SECONDS = 50e-6
 PHASE_GUARD = 5e-6        # switch and sink tails after the phase signal falls
 SETTLE_AFTER_PHASE = 20e-6
 COPY_RATIO = 50           # balance transistor over the hold diode
+TICK = 10e-6
+TIMING_TOLERANCE = 1e-6
 
 
 @dataclass
@@ -41,6 +43,7 @@ def frames(table):
         if end2 + PHASE_GUARD > time[-1]:
             continue
         sample_end = before[-1][1]
+        check_timing(start1, end1, start2, end2, sample_end)
         charge1 = -integral(time, current, start1, end1 + PHASE_GUARD)
         charge2 = integral(time, current, start2, end2 + PHASE_GUARD)
         difference = (value_at(time, column(table, "v(el)"), sample_end)
@@ -51,6 +54,20 @@ def frames(table):
         result.append(Frame((start1, end1), (start2, end2), sample_end, charge1, charge2,
                             difference, elcom, injected1, injected2))
     return result
+
+
+def check_timing(start1, end1, start2, end2, sample_end):
+    """A frame whose phases do not follow the sequencer's table is void."""
+    spans = {
+        "phase 1": (end1 - start1, 5 * TICK),
+        "phase 2": (end2 - start2, 5 * TICK),
+        "interphase gap": (start2 - end1, TICK),
+        "hold to phase 1": (start1 - sample_end, 2 * TICK),
+    }
+    for name, (found, expected) in spans.items():
+        if abs(found - expected) > TIMING_TOLERANCE:
+            raise WaveformError(
+                f"void frame at {start1:.6g} s: {name} lasts {found * 1e6:.2f} us, not {expected * 1e6:.0f} us")
 
 
 def need_frames(found, count):
@@ -138,9 +155,15 @@ def ripple_shift_pct(table):
     return max(shifts)
 
 
-def droop_pct(table, copy_ratio=COPY_RATIO, before_end=0.5e-6):
+def mean_over(time, signal, start, end):
+    return integral(time, signal, start, end) / (end - start)
+
+
+def droop_pct(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6):
     """Largest change of the balance current from the hold switch opening to
-    the end of its injecting phase, against copy_ratio times IABS at the opening."""
+    the end of its injecting phase, against copy_ratio times IABS at the
+    opening. Both currents are averaged over 1 us, because a probe current
+    can ring from one time step to the next."""
     time = column(table, "time")
     iabs = column(table, "i(v.xdut.vprobe_iabs)")
     balance = column(table, "i(v.xdut.vprobe_bal)")
@@ -148,8 +171,9 @@ def droop_pct(table, copy_ratio=COPY_RATIO, before_end=0.5e-6):
     droops = []
     for frame in found:
         window = frame.phase2 if frame.difference < 0 else frame.phase1
-        reference = copy_ratio * value_at(time, iabs, frame.sample_end)
-        end = value_at(time, balance, window[1] - before_end)
+        opening = frame.sample_end - margin
+        reference = copy_ratio * mean_over(time, iabs, opening - span, opening)
+        end = mean_over(time, balance, window[1] - margin - span, window[1] - margin)
         if reference <= 0:
             raise WaveformError("no IABS current at the hold switch opening")
         droops.append(abs(end - reference) / reference * 100.0)

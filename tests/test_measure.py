@@ -68,6 +68,14 @@ def test_charge_error_needs_a_frame():
         measure.charge_error_pct(table, 1e-3)
 
 
+def test_short_phase_voids_the_frame():
+    table = record([plain(0.0)])
+    time = table["time"]
+    table["v(ph1_a)"][(time > 25e-6 + 70e-6) & (time < 25e-6 + 90e-6)] = 0.0
+    with pytest.raises(WaveformError, match="void frame"):
+        measure.frames(table)
+
+
 # RESIDUAL
 
 @pytest.mark.parametrize("difference", [0.05, -0.05])
@@ -152,6 +160,15 @@ def test_droop_takes_worse_frame(ends):
               plain(-0.1, inject=2, iabs=4e-6, balance_end=ends[1])]
     expected = max(abs(ends[0] - 40e-6) / 40e-6, abs(ends[1] - 200e-6) / 200e-6) * 100
     assert measure.droop_pct(record(frames)) == pytest.approx(expected, rel=1e-3)
+
+
+def test_droop_averages_step_ringing():
+    frames = [plain(-0.02, inject=2, iabs=0.8e-6, balance_end=40e-6),
+              plain(-0.1, inject=2, iabs=4e-6, balance_end=200e-6)]
+    table = record(frames)
+    ringing = np.where(np.arange(table["time"].size) % 2 == 0, 1.1, 0.9)
+    table["i(v.xdut.vprobe_bal)"] = table["i(v.xdut.vprobe_bal)"] * ringing
+    assert measure.droop_pct(table) == pytest.approx(0.0, abs=0.2)
 
 
 def test_droop_without_reference_fails():
