@@ -15,7 +15,7 @@ vmid2 vdd_7 vdd_8 pulse(0 -0.025 2023.999u 1n 1n 117u 1 1)
 vmid3 vdd_8 vdd_9 pulse(0 -0.025 3023.999u 1n 1n 117u 1 1)
 vmid6 vdd_9 vdd_10 pulse(0 -0.025 6023.999u 1n 1n 117u 1 1)
 vmid7 vdd_10 vdd_r pulse(0 -0.025 7023.999u 1n 1n 117u 1 1)
-iiref vddh_n iref_n pwl(0 2u 4225u 2u 4225.1u 10u)
+iiref vddh_n iref_n pwl(0 2u 3225u 2u 3225.1u 10u)
 vbal balen 0 pwl(0 0 525u 0 525.01u {vdd} 1525u {vdd} 1525.01u 0 2525u 0 2525.01u {vdd}
 + 3525u {vdd} 3525.01u 0 4525u 0 4525.01u {vdd} 5525u {vdd} 5525.01u 0 6525u 0 6525.01u {vdd})
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0 225u 0 225.1u 1 925u 1 925.1u 0 1225u 0 1225.1u 1 1925u 1

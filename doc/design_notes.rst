@@ -105,6 +105,11 @@ Sequencer and benches
   the stimulator through kit buffers, and every measurement voids a frame
   whose phases, gap or hold-to-phase time differ from the frame table by more
   than 1 us.
+- **Ripple frames at two currents.** The ripple deck first stepped IREF a
+  frame late, so its second group compared a 200 uA frame with 1 mA frames
+  and read a shift of 91%. The deck steps IREF before frame 4, and the
+  measurement now refuses a group whose frames carry different stimulation
+  charge on their non-injecting phase.
 - **Probe currents ring.** Under the trapezoidal rule the balance and IABS
   probe currents alternated by up to 30% from one time step to the next, and
   a droop read at single points gave 14% at ff_hot. The droop deck uses Gear

@@ -95,6 +95,20 @@ def charge_error_pct(table, istim):
     return max(abs(first.charge1 - target), abs(first.charge2 - target)) / target * 100.0
 
 
+def stimulation_charge(frame):
+    """Charge of the phase that carries no balance in this frame."""
+    return frame.charge2 if frame.difference >= 0 else frame.charge1
+
+
+def check_same_current(group, tolerance=0.01):
+    """Frames compared with each other must run at one stimulation current."""
+    charges = [stimulation_charge(frame) for frame in group]
+    if max(charges) - min(charges) > tolerance * max(charges):
+        raise WaveformError(
+            "frames of one group ran at different stimulation currents: "
+            + ", ".join(f"{charge * 1e9:.3f} nC" for charge in charges))
+
+
 def balance_charge(frame, reference):
     """Charge that the balance added to the injecting phase of a frame.
 
@@ -131,6 +145,7 @@ def gm_figures(table, vcm):
     check_common_mode(found, vcm)
     slopes = {}
     for label, group in (("200u", found[0:5]), ("1m", found[5:10])):
+        check_same_current(group)
         reference, plus25, plus50, minus25, minus50 = group
         if reference.injected1 or reference.injected2:
             raise WaveformError("reference frame injected with bal_en low")
@@ -147,6 +162,7 @@ def ripple_shift_pct(table):
     found = need_frames(frames(table), 8)
     shifts = []
     for group in (found[0:4], found[4:8]):
+        check_same_current(group)
         quiet = group[1].charge1 - group[0].charge1
         noisy = group[3].charge1 - group[2].charge1
         if quiet <= 0:

@@ -148,6 +148,19 @@ def test_ripple_takes_worse_current(noisy):
     assert measure.ripple_shift_pct(ripple_record(80e-6, noisy)) == pytest.approx(10.0, abs=0.1)
 
 
+def test_ripple_refuses_mixed_currents():
+    table = ripple_record(80e-6, (80e-6, 80e-6))
+    frames = []
+    for index, current in enumerate((0.2e-3, 0.2e-3, 0.2e-3, 0.2e-3, 0.2e-3, 1e-3, 1e-3, 1e-3)):
+        frame = plain(0.04, current=current)
+        if index % 2:
+            frame.update(current1=current + 80e-6, inject=1)
+        frames.append(frame)
+    with pytest.raises(WaveformError, match="different stimulation currents"):
+        measure.ripple_shift_pct(record(frames))
+    assert measure.ripple_shift_pct(table) == pytest.approx(0.0, abs=0.05)
+
+
 def test_ripple_shift_is_magnitude():
     assert measure.ripple_shift_pct(ripple_record(80e-6, (64e-6, 80e-6))) == pytest.approx(20.0, abs=0.1)
 

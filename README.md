@@ -58,21 +58,32 @@ balance current joins phase 1 for EL above ELCOM (UP) or phase 2 for EL below
 
 ## Results
 
-Figures from the schematic at the typical corner, one run each, made by
-`signoff sim signoff/jalstim.toml BENCH --corner tt` with the parameters shown.
-`make test` runs every row at every corner, and signoff's report lists them all.
+Figures from the schematic, each the worst over the cases of its row, made by
+single bench runs of `signoff sim signoff/jalstim.toml BENCH --corner CORNER`
+with the row's parameters (the gm row at vcm 0.5 and 3 V at every corner and
+1.75 V at tt). `make test` runs every row at every corner, and signoff's report
+in build/signoff/jalstim/ lists them all.
 
-| Row | Figure | Limit | Run |
-|---|---|---|---|
-| function_typical, residual | 0.555 nC | at most 8 nC | train, istim=1e-3, offset=0.1 |
-| function_corners | 0.577 % | at most 5 % | stim, istim=1e-3 |
-| droop | 0.698 % | at most 5 % | droop, temp=70, vddh=5.5 |
-| power | 13.4 uW | at most 16 uW | power |
-| deadzone_upper, deadzone_lower | 14.4 mV, 14.4 mV | 8 to 20 mV | deadzone, no mismatch |
-| startup (project row) | 0.063 nC | at most 1 nC | startup |
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| residual (6 cycles, 200 uA and 1 mA, +-100 mV) | 0.562 nC | 0.028 nC | 1.25 nC | at most 8 nC |
+| function_typical (1 mA, +100 mV) | 0.555 nC | | | at most 8 nC |
+| function_corners (phase charge error) | 2.84 % | 2.50 % | 3.76 % | at most 5 % |
+| balance_gm | 1.953 to 1.959 | 2.039 to 2.044 | 1.817 to 1.834 | 1.5 to 2.5 uA/mV |
+| deadzone_upper, 30 samples | 9.5 to 17.8 mV | | | 8 to 20 mV |
+| deadzone_lower, 30 samples | 10.5 to 19.5 mV | | | 8 to 20 mV |
+| ripple | RIPPLE_TT | RIPPLE_SS | | at most 10 % |
+| droop (70 C, 5.5 V) | 0.69 % | 1.82 % | 0.37 % | at most 5 % |
+| power | 13.4 uW | | | at most 16 uW |
+| startup (project row) | 0.063 nC | 0.060 nC | 0.075 nC | at most 1 nC |
 
-Of the 13.4 uW, 5.3 uW is the bench's 1 uA IBIAS, which the subtractor shunts to
-VSS while EN is low, because the bench source never stops.
+Notes on these figures:
+
+- The phase charge error is worst at 200 uA, and about 2% of it is the 100 MOhm
+  that the benches put across the IREF source.
+- Of the 13.4 uW, 5.3 uW is the bench's 1 uA IBIAS, which the subtractor shunts
+  to VSS while EN is low, because the bench source never stops.
+- The residual stretch row (4 nC) is met by the same runs.
 
 What is not met or not built yet is listed, with its best figure or its
 reason, in `signoff/pending`.
@@ -84,9 +95,19 @@ The project needs the machine's tools: ngspice 45 with d_cosim, Icarus Verilog
 these machines. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
+Set-up, once in a clone:
+
+```
+python3 -m pip install -r requirements.txt
+make rtl     # compiles the sequencer for d_cosim and writes its clock vectors
+```
+
+Then:
+
 ```
 make sim     # six cycles at 1 mA from +100 mV at the typical corner
 make test    # unit tests and signoff run on every configuration in signoff/
+make blocks  # each block's own bench at CORNER (default tt)
 ```
 
 `.ci/run` installs the Python packages in `requirements.txt` and runs `make test`.
