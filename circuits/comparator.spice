@@ -19,19 +19,19 @@ xrtn TN SN VSS sky130_fd_pr__res_high_po w=0.5 l=125.8
 xpfn VSS VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
 
 * UP: VOP - VON above the threshold
-xn1u XU1 SP CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
+xn1u XU1 SP CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16     $ 32 um2 pair, offset small against 85 mV at the gates
 xn2u XU2 TN CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
 xntu CU ICMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2      $ 1 uA tail
-xp1u XU1 XU1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xp1u XU1 XU1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2     $ mirror load, 0.5 uA a side
 xp2u XU2 XU1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xp3u YU XU2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 nf=2 ad=3.6 as=4.8 pd=11 ps=16      $ twice the load, matches the 1 uA sink
 xn3u YU ICMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xpyu YU EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2   $ UP low with EN low
-xpiu UP YU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xpiu UP YU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2     $ thick oxide, its gate swings to VDDA
 xniu UP YU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * DN: VON - VOP above the threshold
-xn1d XD1 SN CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
+xn1d XD1 SN CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16     $ as the UP pair
 xn2d XD2 TP CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
 xntd CD ICMP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xp1d XD1 XD1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2

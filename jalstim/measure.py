@@ -154,12 +154,31 @@ def gm_figures(table, vcm):
     return slopes
 
 
-def ripple_shift_pct(table):
+def ripple_mvpp(table, frame):
+    """Peak-to-peak of the core rail from tick 0 to the end of phase 1."""
+    time = column(table, "time")
+    rail = column(table, "v(vdd_ip)")
+    start = frame.phase1[0] - 4 * TICK
+    inside = (time >= start) & (time <= frame.phase1[1])
+    if not inside.any():
+        raise WaveformError("no rail samples in the frame")
+    return float(rail[inside].max() - rail[inside].min()) * 1e3
+
+
+def ripple_shift_pct(table, least_mvpp=40.0, most_quiet_mvpp=10.0):
     """Largest change of the phase-1 balance charge with ripple on.
 
     For each current the record holds four frames at +40 mV: bal_en low and
-    high with ripple off, then bal_en low and high with ripple on."""
+    high with ripple off, then bal_en low and high with ripple on. A frame
+    that should carry ripple and does not, or the reverse, voids the run."""
     found = need_frames(frames(table), 8)
+    for index, frame in enumerate(found):
+        noisy = index % 4 >= 2
+        amplitude = ripple_mvpp(table, frame)
+        if noisy and amplitude < least_mvpp:
+            raise WaveformError(f"frame {index}: {amplitude:.1f} mVpp of ripple, {least_mvpp} expected")
+        if not noisy and amplitude > most_quiet_mvpp:
+            raise WaveformError(f"frame {index}: {amplitude:.1f} mVpp on a quiet rail")
     shifts = []
     for group in (found[0:4], found[4:8]):
         check_same_current(group)

@@ -131,7 +131,20 @@ def test_slope_refuses_mixed_signs():
 
 # RIPPLE
 
-def ripple_record(quiet_extra, noisy_extra):
+def rail(time, frames=8, mvpp=50.0):
+    """Core rail with a square on alternate samples in frames 2, 3, 6 and 7,
+    from tick 0 to the end of phase 1 (the record is too coarse for 20 MHz)."""
+    voltage = np.full_like(time, VDD)
+    square = np.where(np.arange(time.size) % 2 == 0, 0.5, -0.5) * mvpp * 1e-3
+    for index in range(frames):
+        if index % 4 >= 2:
+            start = 25e-6 + index * 1e-3 - 1e-6
+            inside = (time >= start) & (time < start + 117e-6)
+            voltage[inside] += square[inside]
+    return voltage
+
+
+def ripple_record(quiet_extra, noisy_extra, mvpp=50.0):
     frames = []
     for current, noisy in zip((0.2e-3, 1e-3), noisy_extra):
         for extra in (0.0, quiet_extra, 0.0, noisy):
@@ -140,7 +153,7 @@ def ripple_record(quiet_extra, noisy_extra):
             if extra:
                 frame["inject"] = 1
             frames.append(frame)
-    return record(frames)
+    return record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, mvpp=mvpp)})
 
 
 @pytest.mark.parametrize("noisy", [(88e-6, 80e-6), (80e-6, 88e-6)])
@@ -156,9 +169,15 @@ def test_ripple_refuses_mixed_currents():
         if index % 2:
             frame.update(current1=current + 80e-6, inject=1)
         frames.append(frame)
+    mixed = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time)})
     with pytest.raises(WaveformError, match="different stimulation currents"):
-        measure.ripple_shift_pct(record(frames))
+        measure.ripple_shift_pct(mixed)
     assert measure.ripple_shift_pct(table) == pytest.approx(0.0, abs=0.05)
+
+
+def test_ripple_missing_stimulus_voids_the_run():
+    with pytest.raises(WaveformError, match="mVpp of ripple"):
+        measure.ripple_shift_pct(ripple_record(80e-6, (80e-6, 80e-6), mvpp=0.0))
 
 
 def test_ripple_shift_is_magnitude():

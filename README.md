@@ -72,7 +72,7 @@ in build/signoff/jalstim/ lists them all.
 | balance_gm | 1.953 to 1.959 | 2.039 to 2.044 | 1.817 to 1.834 | 1.5 to 2.5 uA/mV |
 | deadzone_upper, 30 samples | 9.5 to 17.8 mV | | | 8 to 20 mV |
 | deadzone_lower, 30 samples | 10.5 to 19.5 mV | | | 8 to 20 mV |
-| ripple | RIPPLE_TT | RIPPLE_SS | | at most 10 % |
+| ripple (200 uA and 1 mA, +40 mV) | 0.0017 % | 0.0023 % | | at most 10 % |
 | droop (70 C, 5.5 V) | 0.69 % | 1.82 % | 0.37 % | at most 5 % |
 | power | 13.4 uW | | | at most 16 uW |
 | startup (project row) | 0.063 nC | 0.060 nC | 0.075 nC | at most 1 nC |
@@ -84,6 +84,11 @@ Notes on these figures:
 - Of the 13.4 uW, 5.3 uW is the bench's 1 uA IBIAS, which the subtractor shunts
   to VSS while EN is low, because the bench source never stops.
 - The residual stretch row (4 nC) is met by the same runs.
+- The ripple shift is small because no analog node sits on VDD. Only the
+  shifter inputs and the comparator's output inverters see the 50 mVpp, and
+  the held gate voltage does not depend on them.
+- The lower dead-zone threshold reaches 19.5 mV in one of the 30 samples,
+  close to its 20 mV limit.
 
 What is not met or not built yet is listed, with its best figure or its
 reason, in `signoff/pending`.
