@@ -62,7 +62,10 @@ Figures from the schematic, each the worst over the cases of its row, made by
 single bench runs of `signoff sim signoff/jalstim.toml BENCH --corner CORNER`
 with the row's parameters (the gm row at vcm 0.5 and 3 V at every corner and
 1.75 V at tt). `make test` runs every row at every corner, and signoff's report
-in build/signoff/jalstim/ lists them all.
+in build/signoff/jalstim/ lists them all. A whole `.ci/run` in a clean clone
+gave the same figures and ended in SIGNOFF OPEN. Its spec check took 33
+minutes on 8 cores, over the 30 minute aim, and the ripple (about 20 minutes a
+corner) and gm (about 15 minutes a run) benches are the longest.
 
 | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|
