@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while building the first cut, with its cause and
-the fix that is now in the files.
+the fix that is now in the files. Block figures come from the block benches in
+benches/blocks (``make blocks CORNER=...``), whole-circuit figures from the
+benches named in signoff/jalstim.toml.
 
 Stimulator and level shifters
 -----------------------------
@@ -11,20 +13,21 @@ Stimulator and level shifters
   a 10 um input gave +1.3% at ss_cold and -1.0% at ff_hot, because the kit's
   threshold adjustment follows each instance's total width, not its finger
   width. The sink now repeats the input's unit instance 100 times, and the
-  ratio error is under 0.02% at every corner.
+  ratio error is under 0.02% at every corner (hbridge_block).
 - **Input cascode in triode.** VCASN sits about two thresholds up for the
   hold block, which left only 0.17 V across the input cascode. The cascode was
   made weak (W 5 L 2 a unit) and the mirror L 2, so the mirror drain sits at
   0.36 to 0.59 V over the corners.
 - **VCASN above range.** Two diodes at the full IREF gave 1.92 V at 10 uA.
   Feeding them IREF/4 through a PMOS mirror brought VCASN to 1.56 to 1.75 V
-  at tt.
+  at tt (hbridge_block, 2 and 10 uA).
 - **vddok detector starved.** A stack of three PMOS diodes gave 29 pA and
   OFF rose only at VDD = 0.44 V. Two diodes give about 1 nA and a trip near
   1 V.
 - **IREF's parallel resistance.** The 100 MOhm that the benches put across the
   IREF source adds about 45 nA, which is +2.1 to 2.4% of the phase charge at
-  2 uA. It is counted in charge_error_pct and leaves half of the 5% margin.
+  2 uA (hbridge_block). It is counted in charge_error_pct and leaves half of
+  the 5% margin.
 
 Subtractor and comparator
 -------------------------
@@ -45,12 +48,14 @@ Subtractor and comparator
   degeneration, not the planned 4%, because a resistor large enough to
   dominate would leave too little linear range at the 0.6 CDS attenuation.
   Over corners this partly cancels the resistor corner (+5% at ss_cold,
-  -7% at ff_hot in the block bench).
-- **Dead zone under mismatch.** The threshold spread is about 2.8 mV rms at
-  the electrode, against 1.6 mV planned, and a 30-sample run at tt gave
-  thresholds from 7.0 to 22.0 mV. The input pair's offset divided by the CDS
-  attenuation (gate capacitance against 1 pF) is the likely main part. This
-  is open and listed as pending.
+  -7% at ff_hot in subtractor_block).
+- **Dead zone under mismatch.** In deadzone_block the threshold spread is
+  about 2.8 mV rms at the electrode, against 1.6 mV planned, and 30 samples
+  at tt gave thresholds from 7.0 to 22.0 mV. The input pair's offset divided
+  by the CDS attenuation (gate capacitance against 1 pF) is the likely main
+  part. The whole-circuit deadzone bench, with real shifter edges and the
+  same fixed seeds, gives 9.5 to 17.8 mV and 10.5 to 19.5 mV, so both rows
+  are met, the lower one with 0.5 mV to spare.
 - **Comparator output glitch in tick 0.** At ff_hot UP and DN pulse for about
   90 ns while the bias comes up, before cmp rises. The sequencer reads them
   only at the end of tick 2, so the frame is not affected. It stays open.
@@ -62,7 +67,8 @@ Hold
   and the array moves from triode to saturation, giving up about a third of
   its channel charge onto the hold node, more than the overlap capacitance
   alone. An NMOS with its gate on the hold node and source and drain on INJB
-  takes that charge back as INJB falls, leaving 0.1 to 0.3% at tt. Its area
+  takes that charge back as INJB falls, leaving 0.1 to 0.3% at tt
+  (hold_block). Its area
   follows the array's and must be resized with the balance unit.
 - **Balance unit too close to threshold.** A W 0.42 L 1.2 unit ran at
   Vov 0.10 V at 0.31 uA. L 2.8 gives 0.19 V.
