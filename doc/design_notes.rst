@@ -53,9 +53,10 @@ Subtractor and comparator
   about 2.8 mV rms at the electrode, against 1.6 mV planned, and 30 samples
   at tt gave thresholds from 7.0 to 22.0 mV. The input pair's offset divided
   by the CDS attenuation (gate capacitance against 1 pF) is the likely main
-  part. The whole-circuit deadzone bench, with real shifter edges and the
-  same fixed seeds, gives 9.5 to 17.8 mV and 10.5 to 19.5 mV, so both rows
-  are met, the lower one with 0.5 mV to spare.
+  part. The whole-circuit deadzone bench, 30 fixed-seed samples at tt with
+  real shifter edges, gives 9.5 to 17.8 mV and 10.5 to 19.5 mV, so both rows
+  are met, the lower one with 0.5 mV to spare. We did not break the spread
+  down by device.
 - **Comparator output glitch in tick 0.** At ff_hot UP and DN pulse for about
   90 ns while the bias comes up, before cmp rises. The sequencer reads them
   only at the end of tick 2, so the frame is not affected. It stays open.
