@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn, against the specification
 and the locked limits only. Each finding below was worked through a concrete
 case and fixed in the plan before the first cut. A second set of cases came
 from a later reading of the plan, and the last three rows record those that
-held. No limit was eased for any of them.
+held. No limit was eased for any of them. The figures in the failing cases
+are the review's own working on the plan, not simulations of these circuits.
+The figures that the circuits reach are in the README's results table.
 
 .. list-table::
    :header-rows: 1
