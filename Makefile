@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim blocks unit signoff test clean
+.PHONY: all rtl layout sim blocks unit signoff test clean
 
 all: rtl
 
@@ -17,6 +17,19 @@ build/rtl/clock.vec: jalstim/clock.py
 	$(PYTHON) -m jalstim.clock $@ 20
 
 rtl: build/rtl/sequencer build/rtl/clock.vec
+
+# LAYOUT
+# Each script in layout/ draws one block from the kit's device generators and
+# writes CELL.mag and CELL.gds in the folder that Magic starts in.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	test -s $@
+
+layout: $(LAYOUTS)
 
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.
@@ -35,7 +48,7 @@ blocks:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		$(SIGNOFF) run $$config; \
