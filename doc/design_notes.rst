@@ -86,6 +86,25 @@ Hold
   after power-up gives too little balance at the smallest currents. Every
   later frame starts from the previous frame's value. This is open.
 
+Budgets of the plan
+-------------------
+
+Four budget lines of the plan did not survive the first cut. They are kept
+here because they explain sizes in the circuits, and none of them is a row.
+
+- **Pair gm term.** The plan gave the pair's own transconductance 4% of G.
+  With a linear range to about 150 mV behind a CDS attenuation of 0.6, the
+  pair's 2/gm is about 90% of the degeneration, so G follows the pair's bias
+  and temperature.
+- **Offset budget.** The 1.5 mV rms budget left out the CDS attenuation (about
+  0.6 with a 200 um^2 pair on 1 pF), which doubles the pair's share at the
+  electrode.
+- **Inj step.** The plan counted only the overlap capacitance of the balance
+  array. Its released channel charge is the larger part, and the hold block
+  cancels it with a device on INJB.
+- **Copier settling.** The plan's settling held only when the previous frame
+  left the hold capacitor charged.
+
 Sequencer and benches
 ---------------------
 
