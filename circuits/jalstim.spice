@@ -26,7 +26,7 @@ xbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VSS hbridge
 xsub EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS_S ICMP VDDA VSS subtractor
 vprobe_iabs IABS_S IABS 0
 xcmp VOP VON ICMP EN ENB UP DN VDDA VDD VSS comparator
-xhold IABS SMP SMPB INJ INJB VCASN SNK_B VDDA VSS hold
+xhold IABS IPRE RST SMP SMPB INJ INJB VCASN SNK_B VDDA VSS hold
 vprobe_bal SNK SNK_B 0
 
 * WIRE LOADS
