@@ -1,7 +1,7 @@
 engine bench: subtractor, comparator and hold, balance gm and the first frame after power-up
 
 * Seven frames 200 us apart, each with its own CDS reset, sampling and one injecting phase:
-* -16 mV three times (power-up, then two more), +25, +50, -25 and -50 mV. Phase 1 carries the
+* -18 mV three times (power-up, then two more), +25, +50, -25 and -50 mV. Phase 1 carries the
 * balance for EL above ELCOM, phase 2 for EL below.
 
 .param vcm=1.75 iref=10u vsnk=2.0
@@ -46,7 +46,7 @@ rinjb injb_s injb 1k
 * ELECTRODE PAIR
 vvcm vcm_s 0 {vcm}
 rcm vcm_s elcom 1k
-vdv eldrive elcom pwl(0 -0.016 576u -0.016 577u 0.025 776u 0.025 777u 0.05 976u 0.05 977u -0.025
+vdv eldrive elcom pwl(0 -0.018 576u -0.018 577u 0.025 776u 0.025 777u 0.05 976u 0.05 977u -0.025
 + 1176u -0.025 1177u -0.05)
 rel eldrive el 2k
 

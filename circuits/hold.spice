@@ -91,7 +91,7 @@ xcomp2 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 
 xcomp3 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
 xcomp4 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
 xcomp5 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xccomp hold INJB sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1   ; 21 fF, the part of the step that does not follow the gate voltage
+xccomp hold INJB sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87   ; 18.6 fF, the part of the step that does not follow the gate voltage, tuned on the extracted layout
 
 * BALANCE CASCODE
 xcas cd VCASN bd VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=50 ad=30 as=30 pd=224 ps=224   ; 50 units as fingers, array drain 0.44 V at 195 uA
@@ -99,11 +99,5 @@ xcas cd VCASN bd VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=50 ad=30 as=30 pd
 * INJ SWITCH
 xinjn SNK INJ cd VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.5 as=2.9 pd=10.6 ps=21.2   ; TG, SNK spans 1.1 V to VDDA
 xinjp SNK INJB cd VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.5 as=2.9 pd=10.6 ps=21.2   ; TG, SNK spans 1.1 V to VDDA
-
-* WIRE ESTIMATES
-cwgate hold VSS 20f
-cwdrain bd VSS 30f
-cwsink cd VSS 10f
-cwpre IPRE VSS 10f
 
 .ends

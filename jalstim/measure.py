@@ -194,25 +194,45 @@ def mean_over(time, signal, start, end):
     return integral(time, signal, start, end) / (end - start)
 
 
-def droop_pct(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6):
-    """Largest change of the balance current from the hold switch opening to
-    the end of its injecting phase, against copy_ratio times IABS at the
-    opening. Both currents are averaged over 1 us, because a probe current
-    can ring from one time step to the next."""
+def droop_figures(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6, tolerance=2e-3):
+    """Droop of the balance current for each case, in percent, keyed by the
+    difference in whole millivolts (the worse pair where two share one).
+
+    The record holds pairs of frames at one difference. The first frame of a
+    pair follows power-up or another case and only settles the copier, so the
+    second is read: copy_ratio times IABS in the last microsecond before the
+    hold switch opens, against the balance current in the last microsecond of
+    the injecting phase. Both are averaged, because a probe current can ring
+    from one time step to the next."""
     time = column(table, "time")
     iabs = column(table, "i(v.xdut.vprobe_iabs)")
     balance = column(table, "i(v.xdut.vprobe_bal)")
-    found = need_frames(frames(table), 2)
-    droops = []
-    for frame in found:
+    found = frames(table)
+    if len(found) < 2 or len(found) % 2:
+        raise WaveformError(f"{len(found)} whole frames in the record, pairs of frames needed")
+    droops = {}
+    for settling, frame in zip(found[0::2], found[1::2]):
+        if abs(settling.difference - frame.difference) > tolerance:
+            raise WaveformError(
+                f"frames of a pair at {settling.difference * 1e3:.1f} and {frame.difference * 1e3:.1f} mV")
+        injected = frame.injected2 if frame.difference < 0 else frame.injected1
+        if not injected:
+            raise WaveformError(f"no injection in the frame at {frame.sample_end:.6g} s")
         window = frame.phase2 if frame.difference < 0 else frame.phase1
         opening = frame.sample_end - margin
         reference = copy_ratio * mean_over(time, iabs, opening - span, opening)
         end = mean_over(time, balance, window[1] - margin - span, window[1] - margin)
         if reference <= 0:
             raise WaveformError("no IABS current at the hold switch opening")
-        droops.append(abs(end - reference) / reference * 100.0)
-    return max(droops)
+        key = round(frame.difference * 1e3)
+        droop = abs(end - reference) / reference * 100.0
+        droops[key] = max(droop, droops.get(key, droop))
+    return droops
+
+
+def droop_pct(table, **keys):
+    """Worst droop over the cases of the record."""
+    return max(droop_figures(table, **keys).values())
 
 
 def average_power_uw(table, start, end, pairs):

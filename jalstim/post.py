@@ -37,7 +37,11 @@ def ripple(table):
 
 
 def droop(table):
-    return [("droop_pct", measure.droop_pct(table))]
+    droops = measure.droop_figures(table)
+    figures = [("droop_pct", max(droops.values()))]
+    figures += [(f"droop_{'n' if millivolts < 0 else 'p'}{abs(millivolts)}mv_pct", value)
+                for millivolts, value in sorted(droops.items(), reverse=True)]
+    return figures
 
 
 def power(table):

@@ -186,27 +186,112 @@ def test_ripple_shift_is_magnitude():
 
 # DROOP
 
-@pytest.mark.parametrize("ends", [(39e-6, 190e-6), (38e-6, 200e-6)])
-def test_droop_takes_worse_frame(ends):
-    frames = [plain(-0.02, inject=2, iabs=0.8e-6, balance_end=ends[0]),
-              plain(-0.1, inject=2, iabs=4e-6, balance_end=ends[1])]
-    expected = max(abs(ends[0] - 40e-6) / 40e-6, abs(ends[1] - 200e-6) / 200e-6) * 100
-    assert measure.droop_pct(record(frames)) == pytest.approx(expected, rel=1e-3)
+def droop_pair(difference, iabs, balance_end, settle_end=None):
+    """Two frames at one difference with phase-2 injection; the first may end
+    at another current, as a copier that has not settled."""
+    first = settle_end if settle_end is not None else balance_end
+    return [plain(difference, inject=2, iabs=iabs, balance_end=first),
+            plain(difference, inject=2, iabs=iabs, balance_end=balance_end)]
 
 
-def test_droop_averages_step_ringing():
-    frames = [plain(-0.02, inject=2, iabs=0.8e-6, balance_end=40e-6),
-              plain(-0.1, inject=2, iabs=4e-6, balance_end=200e-6)]
-    table = record(frames)
-    ringing = np.where(np.arange(table["time"].size) % 2 == 0, 1.1, 0.9)
-    table["i(v.xdut.vprobe_bal)"] = table["i(v.xdut.vprobe_bal)"] * ringing
-    assert measure.droop_pct(table) == pytest.approx(0.0, abs=0.2)
+def droop_record(cases):
+    frames = []
+    for case in cases:
+        frames += droop_pair(*case)
+    return record(frames)
+
+
+def test_droop_known_answer():
+    table = droop_record([(-0.018, 0.6e-6, 29.4e-6), (-0.1, 3.7e-6, 188.7e-6)])
+    droops = measure.droop_figures(table)
+    assert set(droops) == {-18, -100}
+    assert droops[-18] == pytest.approx(2.0, abs=0.01)
+    assert droops[-100] == pytest.approx(2.0, abs=0.01)
+
+
+def test_droop_reads_smp_fall_and_phase_end():
+    table = droop_record([(-0.018, 0.6e-6, 30e-6)])
+    time = table["time"]
+    for start in (25e-6, 1025e-6):
+        # IABS is half until 5 us into the sampling tick, and the balance
+        # current falls from 1.2 times its end value until 2 us before the end
+        early = (time >= start + 5e-6) & (time < start + 15e-6)
+        table["i(v.xdut.vprobe_iabs)"][early] *= 0.5
+        phase = (time >= start + 100e-6) & (time < start + 150e-6)
+        ramp = 1.0 + 0.2 * np.clip(1.0 - (time[phase] - start - 100e-6) / 48e-6, 0.0, 1.0)
+        table["i(v.xdut.vprobe_bal)"][phase] *= ramp
+    assert measure.droop_pct(table) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ends", [(29.1e-6, 181.3e-6), (29.7e-6, 179.5e-6)])
+def test_droop_takes_worse_case(ends):
+    table = droop_record([(-0.018, 0.6e-6, ends[0]), (-0.1, 3.7e-6, ends[1])])
+    expected = max(abs(ends[0] - 30e-6) / 30e-6, abs(ends[1] - 185e-6) / 185e-6) * 100
+    assert measure.droop_pct(table) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("ends", [(29.1e-6, 29.7e-6), (29.7e-6, 29.1e-6)])
+def test_droop_takes_worse_pair_of_one_case(ends):
+    table = droop_record([(-0.018, 0.6e-6, ends[0]), (-0.018, 0.6e-6, ends[1])])
+    assert measure.droop_figures(table) == {-18: pytest.approx(3.0, rel=1e-3)}
+
+
+def test_droop_reads_only_the_settled_frame():
+    table = droop_record([(-0.018, 0.6e-6, 30.6e-6, 15e-6), (-0.1, 3.7e-6, 185e-6, 90e-6)])
+    assert measure.droop_figures(table) == {-18: pytest.approx(2.0, rel=1e-3),
+                                            -100: pytest.approx(0.0, abs=1e-3)}
+
+
+def test_droop_refuses_a_mixed_pair():
+    frames = [plain(-0.018, inject=2, iabs=0.6e-6, balance_end=30e-6),
+              plain(-0.02, inject=2, iabs=0.8e-6, balance_end=40e-6)]
+    with pytest.raises(WaveformError, match="pair"):
+        measure.droop_pct(record(frames))
+
+
+def test_droop_refuses_an_odd_record():
+    frames = droop_pair(-0.018, 0.6e-6, 30e-6) + [plain(-0.1, inject=2, iabs=3.7e-6, balance_end=185e-6)]
+    with pytest.raises(WaveformError, match="pairs"):
+        measure.droop_pct(record(frames))
 
 
 def test_droop_without_reference_fails():
-    frames = [plain(-0.02, inject=2, balance_end=40e-6)] * 2
-    with pytest.raises(WaveformError):
+    with pytest.raises(WaveformError, match="IABS"):
+        measure.droop_pct(droop_record([(-0.018, 0.0, 30e-6)]))
+
+
+def test_droop_without_injection_fails():
+    frames = [plain(-0.018, inject=2, iabs=0.6e-6, balance_end=30e-6), plain(-0.018, iabs=0.6e-6)]
+    with pytest.raises(WaveformError, match="injection"):
         measure.droop_pct(record(frames))
+
+
+def test_droop_without_probe_fails():
+    table = droop_record([(-0.018, 0.6e-6, 30e-6)])
+    del table["i(v.xdut.vprobe_bal)"]
+    with pytest.raises(WaveformError, match="missing"):
+        measure.droop_pct(table)
+
+
+def test_post_prints_each_droop_case(tmp_path):
+    write(droop_record([(-0.018, 0.6e-6, 29.4e-6), (-0.1, 3.7e-6, 185e-6)]), tmp_path / "droop.dat")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "droop"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["droop_pct"]) == pytest.approx(2.0, abs=0.01)
+    assert float(figures["droop_n18mv_pct"]) == pytest.approx(2.0, abs=0.01)
+    assert float(figures["droop_n100mv_pct"]) == pytest.approx(0.0, abs=0.01)
+
+
+def test_post_droop_fails_on_garbled_table(tmp_path):
+    (tmp_path / "droop.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "droop"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "droop_pct" not in result.stdout
 
 
 # POWER AND START-UP
