@@ -5,13 +5,13 @@ snap internal
 load hold
 
 # HELPERS
-# The kit's via procedures read the box in internal units.
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
+# The kit's via procedures read the box in internal units.
 proc via1 {x y} {
     box values [expr {$x - 0.135}] [expr {$y - 0.135}] [expr {$x + 0.135}] [expr {$y + 0.135}]
     units internal
