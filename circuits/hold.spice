@@ -85,7 +85,9 @@ xbal50 bd hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=
 * When inj closes the array drain rises from 0 V and the array gives up channel charge to the
 * hold node, about 33 mV at 0.31 uA and 41 mV at 3.9 uA. As INJB falls, the xcomp units form a
 * channel from the hold node, which takes back the part that grows with the gate voltage, and
-* xccomp takes back the rest. Retune both whenever the copier unit or the hold capacitor changes.
+* xccomp takes back the rest. The drawn block adds about 34 fF from bd and 7 fF from INJB to
+* the hold node (contacts beside the long gates), so both are tuned on the extracted netlist.
+* Retune them whenever the copier unit, the hold capacitor or the layout changes.
 xcomp1 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
 xcomp2 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
 xcomp3 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
