@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim blocks unit signoff test clean
+.PHONY: all rtl layout sim blocks mismatch unit signoff test clean
 
 all: rtl
 
@@ -43,6 +43,22 @@ blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER); \
 	done
+
+# MISMATCH
+# Outside CI: the dead-zone bench with 200 samples at each of two seeds. The ranges
+# and spreads go to build/mismatch/deadzone.txt.
+MISMATCH_SEEDS := 1 2
+MISMATCH_SAMPLES := 200
+mismatch:
+	mkdir -p build/mismatch
+	@set -e; for seed in $(MISMATCH_SEEDS); do \
+		echo "== deadzone, $(MISMATCH_SAMPLES) samples, seed $$seed"; \
+		$(SIGNOFF) sim signoff/jalstim.toml deadzone --corner tt --samples $(MISMATCH_SAMPLES) \
+			--seed $$seed -j 2 --out build/mismatch/seed$$seed > build/mismatch/seed$$seed.log; \
+	done
+	$(PYTHON) -m jalstim.spread $(MISMATCH_SAMPLES) \
+		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv) > build/mismatch/deadzone.txt
+	cat build/mismatch/deadzone.txt
 
 # CHECKS
 unit:

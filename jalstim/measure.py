@@ -2,7 +2,9 @@
 
 from dataclasses import dataclass
 
-from .waveforms import WaveformError, column, edges, integral, pulses, value_at
+import numpy as np
+
+from .waveforms import WaveformError, column, integral, pulses, value_at
 
 ELECTRODE_FARAD = 100e-9
 PHASE_SECONDS = 50e-6
@@ -245,23 +247,30 @@ def charge_outside_phases_nc(table, guard=2e-6):
     return total * 1e9
 
 
-def thresholds_mv(table):
-    """Dead-zone thresholds from a slow ramp: EL minus ELCOM where UP first
-    rises after cmp rises, and the magnitude of it where DN first rises. An
-    output already high when cmp rises has no threshold to give."""
-    time = column(table, "time")
-    difference = column(table, "v(el)") - column(table, "v(elcom)")
-    level = 0.5 * float(column(table, "v(vdd_ip)").max())
-    compare = edges(time, column(table, "v(cmp_a)"), True, level)
-    if not compare:
-        raise WaveformError("cmp never rose")
+def thresholds_mv(table, resolution_mv=0.15):
+    """Dead-zone thresholds from a table of single-frame trials: the electrode
+    difference of each trial and UP, DN and the core rail when the sequencer
+    reads them. Each threshold lies between the largest undecided and the
+    smallest decided difference of its sign, which must be closer than
+    resolution_mv. The lower threshold is returned as a magnitude."""
+    difference = column(table, "difference")
+    up = column(table, "v(up)")
+    down = column(table, "v(dn)")
+    level = 0.5 * column(table, "v(vdd_ip)")
     found = []
-    for name in ("v(up)", "v(dn)"):
-        signal = column(table, name)
-        if value_at(time, signal, compare[0]) > level:
-            raise WaveformError(f"{name} already high when cmp rose")
-        rises = [t for t in edges(time, signal, True, level) if t > compare[0]]
-        if not rises:
-            raise WaveformError(f"{name} never rose during the ramp")
-        found.append(value_at(time, difference, rises[0]) * 1e3)
-    return found[0], -found[1]
+    for sign, decision, other, name in ((1, up, down, "UP"), (-1, down, up, "DN")):
+        trials = sign * difference > 0
+        if np.any(trials & (other > level)):
+            raise WaveformError(f"both outputs high in a trial for {name}")
+        size = sign * difference[trials] * 1e3
+        decided = decision[trials] > level[trials]
+        if not np.any(decided) or np.all(decided):
+            raise WaveformError(f"{name} trials do not bracket a threshold")
+        below = float(np.max(size[~decided]))
+        above = float(np.min(size[decided]))
+        if below >= above:
+            raise WaveformError(f"{name} decided at {above:.3f} mV but not at {below:.3f} mV")
+        if above - below > resolution_mv:
+            raise WaveformError(f"{name} threshold only known to {above - below:.3f} mV")
+        found.append(0.5 * (below + above))
+    return found[0], found[1]

@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -5,7 +6,7 @@ import sys
 import numpy as np
 import pytest
 
-from jalstim import measure
+from jalstim import measure, spread
 from jalstim.waveforms import WaveformError, integral, read_table
 
 from synthetic import record, write
@@ -234,37 +235,169 @@ def test_phases_are_not_counted_outside():
 VDD = 1.8
 
 
-def ramp_table(upper, lower):
-    time = np.arange(0.0, 930e-6, 0.1e-6)
-    difference = np.interp(time, [0, 20e-6, 320e-6, 920e-6, 930e-6], [0, 0, 0.03, -0.03, -0.03])
-    up = np.where(difference > upper, VDD, 0.0)
-    down = np.where(difference < -lower, VDD, 0.0)
-    compare = np.where(time >= 15e-6, VDD, 0.0)
-    # start-up glitch on both outputs before cmp rises, which must be ignored
-    glitch = np.where((time > 5.6e-6) & (time < 5.8e-6), VDD, 0.0)
-    return {"time": time, "v(el)": 1.75 + difference, "v(elcom)": np.full_like(time, 1.75),
-            "v(up)": np.maximum(up, glitch), "v(dn)": np.maximum(down, glitch),
-            "v(cmp_a)": compare, "v(vdd_ip)": np.full_like(time, VDD)}
+def trial_table(upper, lower, steps=6):
+    """The deck's search against known thresholds (volt): bisection between 10
+    and 18 mV, and a second pass out to 6 or 22 mV when every trial fell on one
+    side."""
+    rows = []
+    for sign, threshold in ((1, upper), (-1, lower)):
+        low, high = 10e-3, 18e-3
+        for attempt in range(2):
+            for _ in range(steps):
+                middle = 0.5 * (low + high)
+                decided = middle > threshold
+                up = VDD if sign > 0 and decided else 0.0
+                down = VDD if sign < 0 and decided else 0.0
+                rows.append((len(rows), sign * middle, up, down, VDD))
+                if decided:
+                    high = middle
+                else:
+                    low = middle
+            if high > 17.99e-3:
+                high = 22e-3
+            elif low < 10.01e-3:
+                low = 6e-3
+            else:
+                break
+    data = np.array(rows)
+    names = ["trial", "difference", "v(up)", "v(dn)", "v(vdd_ip)"]
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
-@pytest.mark.parametrize("upper,lower", [(0.014, 0.012), (0.012, 0.014)])
+@pytest.mark.parametrize("upper,lower", [(0.014, 0.0105), (0.0105, 0.014), (0.0192, 0.0081)])
 def test_thresholds_known_answer(upper, lower):
-    found = measure.thresholds_mv(ramp_table(upper, lower))
-    assert found == pytest.approx((upper * 1e3, lower * 1e3), abs=0.05)
+    found = measure.thresholds_mv(trial_table(upper, lower))
+    assert found == pytest.approx((upper * 1e3, lower * 1e3), abs=0.07)
 
 
-def test_thresholds_fail_when_high_at_compare():
-    table = ramp_table(0.014, 0.012)
-    table["v(up)"][:] = VDD
+def test_thresholds_see_swapped_outputs():
+    table = trial_table(0.014, 0.0105)
+    table["v(up)"], table["v(dn)"] = table["v(dn)"].copy(), table["v(up)"].copy()
     with pytest.raises(WaveformError):
         measure.thresholds_mv(table)
 
 
-def test_thresholds_fail_without_decision():
-    table = ramp_table(0.014, 0.012)
-    table["v(dn)"][:] = 0.0
+def test_thresholds_fail_outside_the_bracket():
+    with pytest.raises(WaveformError, match="bracket"):
+        measure.thresholds_mv(trial_table(0.005, 0.014))
+    with pytest.raises(WaveformError, match="bracket"):
+        measure.thresholds_mv(trial_table(0.014, 0.030))
+
+
+def test_thresholds_fail_when_both_outputs_high():
+    table = trial_table(0.014, 0.012)
+    table["v(dn)"][2] = VDD
+    with pytest.raises(WaveformError, match="both"):
+        measure.thresholds_mv(table)
+
+
+def test_thresholds_fail_on_out_of_order_decisions():
+    table = trial_table(0.014, 0.012)
+    decided = np.nonzero(table["v(up)"] > 0)[0][0]
+    table["v(up)"][decided] = 0.0
+    undecided = np.nonzero((table["difference"] > 0) & (table["v(up)"] == 0))[0]
+    table["v(up)"][undecided[0]] = VDD
     with pytest.raises(WaveformError):
         measure.thresholds_mv(table)
+
+
+def test_thresholds_fail_on_a_coarse_search():
+    with pytest.raises(WaveformError, match="known"):
+        measure.thresholds_mv(trial_table(0.014, 0.012, steps=3))
+
+
+def test_thresholds_need_the_rail():
+    table = trial_table(0.014, 0.012)
+    del table["v(vdd_ip)"]
+    with pytest.raises(WaveformError):
+        measure.thresholds_mv(table)
+
+
+def write_trials(table, path):
+    names = ["trial", "difference", "v(up)", "v(dn)", "v(vdd_ip)"]
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{table[name][row]:.9g}" for name in names) for row in range(len(table["trial"]))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_post_prints_thresholds(tmp_path):
+    write_trials(trial_table(0.0152, 0.0121), tmp_path / "deadzone.dat")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "deadzone"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["upper_mv"]) == pytest.approx(15.2, abs=0.07)
+    assert float(figures["lower_mv"]) == pytest.approx(12.1, abs=0.07)
+
+
+def test_post_fails_on_a_short_trial_table(tmp_path):
+    table = trial_table(0.0152, 0.0121)
+    write_trials({name: values[:4] for name, values in table.items()}, tmp_path / "deadzone.dat")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "deadzone"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "upper_mv" not in result.stdout
+
+
+# MISMATCH SPREAD
+
+def write_values(path, rows):
+    lines = ["row,where,value,unit,netlist"]
+    for name, values in rows:
+        lines += [f"{name},tt sample {20001 + index},{value},mV,schematic" for index, value in enumerate(values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_spread_known_answer():
+    figures = spread.summary([12.0, 14.0, 16.0])
+    assert figures["mean"] == pytest.approx(14.0)
+    assert figures["sd"] == pytest.approx(2.0)
+    assert (figures["least"], figures["greatest"]) == (12.0, 16.0)
+
+
+@pytest.mark.parametrize("first,second", [("deadzone_upper", "deadzone_lower"),
+                                          ("deadzone_lower", "deadzone_upper")])
+def test_spread_keeps_rows_apart(tmp_path, first, second):
+    write_values(tmp_path / "values.csv", [(first, [13.0, 15.0]), (second, [10.0, 18.0])])
+    rows = spread.read_values(tmp_path / "values.csv")
+    assert spread.summary(rows[first])["sd"] == pytest.approx(math.sqrt(2.0))
+    assert spread.summary(rows[second])["sd"] == pytest.approx(math.sqrt(32.0))
+
+
+def test_spread_refuses_garbled_values():
+    with pytest.raises(WaveformError):
+        spread.read_values(os.path.join(CASES, "values_garbled.csv"))
+
+
+def test_spread_refuses_missing_file(tmp_path):
+    with pytest.raises(WaveformError):
+        spread.read_values(tmp_path / "values.csv")
+
+
+def test_spread_refuses_one_value():
+    with pytest.raises(WaveformError):
+        spread.summary([14.0])
+
+
+def test_spread_command_counts_samples(tmp_path):
+    write_values(tmp_path / "values.csv", [("deadzone_upper", [13.0, 15.0]), ("deadzone_lower", [14.0])])
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.spread", "2", str(tmp_path / "values.csv")],
+                            env=environment, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert "has 1 values" in result.stderr
+
+
+def test_spread_command_prints_rows(tmp_path):
+    write_values(tmp_path / "values.csv", [("deadzone_upper", [13.0, 15.0]), ("deadzone_lower", [12.0, 16.0])])
+    environment = dict(os.environ, PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.spread", "2", str(tmp_path / "values.csv")],
+                            env=environment, capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    assert "deadzone_upper: 2 samples, 13.000 to 15.000, mean 14.000, sd 1.414" in result.stdout
+    assert "deadzone_lower: 2 samples, 12.000 to 16.000, mean 14.000, sd 2.828" in result.stdout
 
 
 # COMMAND

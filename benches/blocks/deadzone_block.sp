@@ -1,10 +1,10 @@
-deadzone block: comparator thresholds referred to the electrode difference
+deadzone block: comparator thresholds referred to the electrode difference, one frame a trial
 
 * SUPPLIES
 vdda vdda 0 {vddh}
 vdd vdd 0 {vdd}
 
-* CONTROLS, EN from 1 us on, RST for the first half tick, CMP from 11 us on
+* CONTROLS, one frame from 1 us: EN ticks 0 to 2, RST to mid-tick 0, CMP from tick 1
 ven en_s 0 pwl(0 0 1u 0 1.02u {vddh})
 venb enb_s 0 pwl(0 {vddh} 1u {vddh} 1.02u 0)
 vrst rst_s 0 pwl(0 0 1u 0 1.02u {vddh} 6u {vddh} 6.02u 0)
@@ -19,17 +19,20 @@ rcmp cmp_s cmp 1k
 rcmpb cmpb_s cmpb 1k
 
 * BIAS
-ibias 0 ibias 1u
-rbias ibias 0 100meg
+* 1 uA from a cascoded PMOS mirror on its own copy of the supply
+vddb vddb 0 {vddh}
+ibref pbc 0 1u
+xpb1 pbd pbd vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb2 pbc pbc pbd vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb3 pbm pbd vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb4 ibias pbc pbm vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+cpin ibias 0 50f
 
 * ELECTRODE PAIR
-* triangle from -30 mV up to +30 mV and back over 2 ms, plus a step for the decision time
 vvcm vcm 0 1.75
 rcm vcm elcom 1k
-vramp ramp 0 pwl(0 -0.03 20u -0.03 1020u 0.03 2020u -0.03)
-eramp eldrive elcom ramp 0 1
-vstep elstep eldrive 0
-rel elstep el 2k
+vdv eldrive elcom 0
+rel eldrive el 2k
 
 * LOADS
 vabs iabs iabs_ref 0
@@ -42,43 +45,79 @@ xcmp vop von icmp en enb up dn vdda vdd 0 comparator
 
 .control
 set num_threads=1
-save v(el) v(elcom) v(up) v(dn) v(cmp) v(vdd)
-tran 0.5u 2030u 0 1u
-meas tran vddv find v(vdd) at=1u
-let vmid = 0.5*vddv
-set vm = "$&vmid"
-meas tran elu find v(el) when v(up)=$vm rise=1 from=20u
-meas tran ecu find v(elcom) when v(up)=$vm rise=1 from=20u
-meas tran upmax max v(up) from=1.5u to=10.9u
-meas tran dnmax max v(dn) from=1.5u to=10.9u
-meas tran eld find v(el) when v(dn)=$vm rise=1 from=1030u
-meas tran ecd find v(elcom) when v(dn)=$vm rise=1 from=1030u
-let upper = (elu-ecu)*1e3
-let lower = -(eld-ecd)*1e3
+save v(up) v(dn) v(cmp) v(vdd)
+
+* FIRST FRAME, outputs in tick 0
+alter vdv dc = 0
+tran 20n 31u
+meas tran up0 max v(up) from=1u to=10.9u
+meas tran dn0 max v(dn) from=1u to=10.9u
+meas tran vdd_level find v(vdd) at=1u
+set vmid = "$&vdd_level"
+echo "tick0_up_max_v = $&up0"
+echo "tick0_dn_max_v = $&dn0"
+
+* THRESHOLD SEARCH
+* Every trial is a whole frame from its own reset, read 20 us after CMP rises.
+* The bracket lies outside 8 to 20 mV, so a threshold beyond it prints its edge.
+setplot const
+destroy all
+let half = 0.5*$vmid
+let edges = vector(2)
+let sign = 1
+while sign > -2
+  let lo = 6e-3
+  let hi = 22e-3
+  let step = 0
+  while step < 10
+    let mid = 0.5*(lo + hi)
+    let trial = sign*mid
+    alter vdv dc = $&trial
+    tran 20n 31u
+    if sign > 0
+      meas tran decided find v(up) at=31u
+    else
+      meas tran decided find v(dn) at=31u
+    end
+    set decided = "$&decided"
+    setplot const
+    destroy all
+    let found = $decided
+    if found > half
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let step = step + 1
+  end
+  if sign > 0
+    let edges[0] = 0.5*(lo + hi)*1e3
+  else
+    let edges[1] = 0.5*(lo + hi)*1e3
+  end
+  let sign = sign - 2
+end
+let upper = edges[0]
+let lower = edges[1]
 echo "upper_mv = $&upper"
 echo "lower_mv = $&lower"
-echo "tick0_up_max_v = $&upmax"
-echo "tick0_dn_max_v = $&dnmax"
-let stepu = (upper+6)*1e-3
-let stepd = -(lower+6)*1e-3
-set stepu = "$&stepu"
-set stepd = "$&stepd"
 
-* decision time at 6 mV past each threshold
-alter eramp gain=0
-alter vstep dc = $stepu
-tran 10n 40u
-meas tran tcmp when v(cmp)=2.5 rise=1
-meas tran tup when v(up)=$vm rise=1 from=11u
-meas tran up_before find v(up) at=10.9u
-let up_delay = (tup-tcmp)*1e6
+* DECISION TIME
+* From CMP at mid-swing to the output at mid-swing, 6 mV past each threshold
+let trial = (upper + 6)*1e-3
+alter vdv dc = $&trial
+tran 10n 31u
+meas tran t_cmp when v(cmp)=2.5 rise=1
+meas tran t_up when v(up)=$&half rise=1 from=11u
+let up_delay = (t_up - t_cmp)*1e6
 echo "up_decision_us = $&up_delay"
-alter vstep dc = $stepd
-tran 10n 40u
-meas tran tcmp2 when v(cmp)=2.5 rise=1
-meas tran tdn2 when v(dn)=$vm rise=1 from=11u
-meas tran dn_before find v(dn) at=10.9u
-let dn_delay = (tdn2-tcmp2)*1e6
+setplot const
+let trial = -(lower + 6)*1e-3
+alter vdv dc = $&trial
+tran 10n 31u
+meas tran t_cmp when v(cmp)=2.5 rise=1
+meas tran t_dn when v(dn)=$&half rise=1 from=11u
+let dn_delay = (t_dn - t_cmp)*1e6
 echo "dn_decision_us = $&dn_delay"
 .endc
 .end

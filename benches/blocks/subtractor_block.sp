@@ -19,8 +19,15 @@ rcmp cmp_s cmp 1k
 rcmpb cmpb_s cmpb 1k
 
 * BIAS
-ibias 0 ibias 1u
-rbias ibias 0 100meg
+* 1 uA from a cascoded PMOS mirror on VDDA, which the subtractor opens while EN is low
+vddb vddb 0 {vddh}
+ibref pbc 0 1u
+xpb1 pbd pbd vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb2 pbc pbc pbd vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb3 pbm pbd vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xpb4 ibias_m pbc pbm vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
+vibias ibias_m ibias 0
+cpin ibias 0 50f
 
 * ELECTRODE PAIR
 vvcm vcm 0 1.75
@@ -41,7 +48,7 @@ xdut el elcom rst rstb cmp cmpb en enb ibias vop von iabs icmp vdda 0 subtractor
 
 .control
 set num_threads=1
-save i(vabs) v(vop) v(von) i(vdda) v(up) v(dn)
+save i(vabs) v(vop) v(von) i(vdda) v(up) v(dn) i(vibias) v(xdut.t) v(xdut.vb)
 let vcms = vector(3)
 let vcms[0] = 0.5
 let vcms[1] = 1.75
@@ -72,6 +79,7 @@ while c < 3
     let vout_tab[k] = vout_at
     meas tran idd_on avg i(vdda) from=15u to=20u
     meas tran idd_off find i(vdda) at=39u
+    meas tran ibias_off find i(vibias) at=39u
     let k = k + 1
     let d = d + 1
   end
@@ -106,6 +114,36 @@ let ion = -idd_on*1e6
 let ioff = -idd_off*1e9
 echo "idd_active_ua = $&ion"
 echo "idd_off_na = $&ioff"
+let iboff = ibias_off*1e9
+echo "ibias_off_na = $&iboff"
+
+* START-UP
+* Time from EN to the tail node and VB within 5 mV of their values at the end of tick 0
+alter vdv dc = 0
+alter vvcm dc = 1.75
+tran 20n 12u
+meas tran t_end find v(xdut.t) at=10.9u
+meas tran vb_end find v(xdut.vb) at=10.9u
+let t_hi = t_end + 5m
+let t_lo = t_end - 5m
+let vb_hi = vb_end + 5m
+let vb_lo = vb_end - 5m
+meas tran t_above when v(xdut.t)=$&t_hi cross=last
+meas tran t_below when v(xdut.t)=$&t_lo cross=last
+meas tran vb_above when v(xdut.vb)=$&vb_hi cross=last
+meas tran vb_below when v(xdut.vb)=$&vb_lo cross=last
+let last = t_above
+if t_below > last
+  let last = t_below
+end
+if vb_above > last
+  let last = vb_above
+end
+if vb_below > last
+  let last = vb_below
+end
+let settle = (last - 1u)*1e6
+echo "bias_settle_us = $&settle"
 
 * LINEARITY AT VCM 1.75 V, IABS against 39 nA/mV
 alter vvcm dc = 1.75
