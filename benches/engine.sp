@@ -54,14 +54,6 @@ rel eldrive el 2k
 iibias vdda ibias 1u
 ribias vdda ibias 100meg
 
-* PRECHARGE CURRENT
-* A PMOS copy of a 1 uA bias line that EN turns on, as the subtractor's IPRE output.
-iprebias pb 0 1u
-rprebias vdda pb 100meg
-xpdio pb pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xpoff pb en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2
-xpout ipre pb vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=11 ps=16
-
 * CASCODE BIAS
 * IREF/4 into two stacked diodes, as the stimulator makes VCASN, with its sink's cascode gates
 * as the load.
@@ -78,7 +70,7 @@ vbal snk_s snk_r 0
 rsnk snk_r snk 120
 
 * ENGINE
-xsub el elcom rst rstb cmp cmpb en enb ibias vop von iabs_s icmp vdda 0 subtractor
+xsub el elcom rst rstb cmp cmpb en enb ibias vop von iabs_s icmp ipre vdda 0 subtractor
 vprobe_iabs iabs_s iabs 0
 xcmp vop von icmp en enb up dn vdda vdd 0 comparator
 xhold iabs ipre rst smp smpb inj injb vcasn snk vdda 0 hold

@@ -23,7 +23,7 @@ xbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VSS hbridge
 * The two 0 V sources are current probes for the droop reference and the
 * balance current. They are wires to the circuit and are kept in the top level
 * because a bench reads a branch current only through a source.
-xsub EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS_S ICMP VDDA VSS subtractor
+xsub EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS_S ICMP IPRE VDDA VSS subtractor
 vprobe_iabs IABS_S IABS 0
 xcmp VOP VON ICMP EN ENB UP DN VDDA VDD VSS comparator
 xhold IABS IPRE RST SMP SMPB INJ INJB VCASN SNK_B VDDA VSS hold

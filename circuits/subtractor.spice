@@ -1,4 +1,4 @@
-.subckt subtractor EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS ICMP VDDA VSS
+.subckt subtractor EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS ICMP IPRE VDDA VSS
 
 * BIAS
 * IBIAS is opened with EN low, so its source rises to VDDA and stops, and the gate line is held at 0
@@ -9,6 +9,7 @@ xnicmp ICMP NI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 
 xnpb PB NI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA into PB, as xnref
 xppb PB PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ PMOS unit, 1 uA
 xppoff PB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2   $ PB to VDDA with EN low
+xpipre IPRE PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ 2 uA to the hold's precharge replica, off with EN low
 
 * TOP-PLATE REFERENCE VB AND CASCODE BIAS VC
 xpvb VB PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ 2 uA

@@ -40,7 +40,7 @@ vref iabs_ref 0 1
 cup up 0 10f
 cdn dn 0 10f
 
-xsub el elcom rst rstb cmp cmpb en enb ibias vop von iabs icmp vdda 0 subtractor
+xsub el elcom rst rstb cmp cmpb en enb ibias vop von iabs icmp ipre vdda 0 subtractor
 xcmp vop von icmp en enb up dn vdda vdd 0 comparator
 
 .control

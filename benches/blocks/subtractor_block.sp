@@ -44,7 +44,7 @@ xcmp vop von icmp en enb up dn vdda vdd 0 comparator
 cup up 0 10f
 cdn dn 0 10f
 
-xdut el elcom rst rstb cmp cmpb en enb ibias vop von iabs icmp vdda 0 subtractor
+xdut el elcom rst rstb cmp cmpb en enb ibias vop von iabs icmp ipre vdda 0 subtractor
 
 .control
 set num_threads=1
