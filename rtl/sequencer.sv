@@ -67,23 +67,29 @@ module sequencer (
     // DECISION SYNCHRONISER
     // The comparator outputs are asynchronous to the clock; two flops, loaded
     // only at the end of ticks 2 and 3, hold the decision for the whole frame.
-    logic up_meta, dn_meta;
-    logic up_q, dn_q;
+    // bal_en goes through the same flops, so a change of it takes effect on
+    // the next whole frame and never cuts an injection short.
+    logic up_meta, dn_meta, bal_meta;
+    logic up_q, dn_q, bal_q;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            up_meta <= 1'b0;
-            dn_meta <= 1'b0;
-            up_q    <= 1'b0;
-            dn_q    <= 1'b0;
+            up_meta  <= 1'b0;
+            dn_meta  <= 1'b0;
+            bal_meta <= 1'b0;
+            up_q     <= 1'b0;
+            dn_q     <= 1'b0;
+            bal_q    <= 1'b0;
         end else begin
             if (tick == 7'd2) begin
-                up_meta <= up;
-                dn_meta <= dn;
+                up_meta  <= up;
+                dn_meta  <= dn;
+                bal_meta <= bal_en;
             end
             if (tick == 7'd3) begin
-                up_q <= up_meta;
-                dn_q <= dn_meta;
+                up_q  <= up_meta;
+                dn_q  <= dn_meta;
+                bal_q <= bal_meta;
             end
         end
     end
@@ -91,6 +97,6 @@ module sequencer (
     // BALANCE INJECTION
     assign ph1 = ph1_q;
     assign ph2 = ph2_q;
-    assign inj = bal_en & ((ph1_q & up_q & ~dn_q) | (ph2_q & dn_q & ~up_q));
+    assign inj = bal_q & ((ph1_q & up_q & ~dn_q) | (ph2_q & dn_q & ~up_q));
 
 endmodule
