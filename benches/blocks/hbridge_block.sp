@@ -19,7 +19,7 @@ xok vdd off vddh 0 vddok
 
 * CHANNEL A, IREF 2 uA
 ireflo vddh irefa dc 2u
-rreflo vddh irefa 100meg
+rreflo vddh irefa 10g
 xshkeepa keep keepa keepba off vdd vddh 0 lsup
 xshph1a ph1 p1a p1ba off vdd vddh 0 lsup
 xshph2a ph2 p2a p2ba off vdd vddh 0 lsup
@@ -34,7 +34,7 @@ rleaka eca elcoma 10meg ; sets the initial capacitor voltage against junction le
 
 * CHANNEL B, IREF 10 uA
 irefhi vddh irefb dc 10u
-rrefhi vddh irefb 100meg
+rrefhi vddh irefb 10g
 xshkeepb keep keepb keepbb off vdd vddh 0 lsup
 xshph1b ph1 p1b p1bb off vdd vddh 0 lsup
 xshph2b ph2 p2b p2bb off vdd vddh 0 lsup
@@ -51,11 +51,11 @@ rleakb ecb elcomb 10meg
 * Switches open, SNK ramped from 0 to VDDH.
 vsnk snksrc 0 pwl(0 0 200u {vddh})
 irefcl vddh irefc dc 2u
-rrefcl vddh irefc 100meg
+rrefcl vddh irefc 10g
 vamc snksrc snkc 0
 xdutc elc elcomc snkc irefc vcasnc 0 vddh 0 vddh 0 vddh vcmc vddh 0 hbridge
 irefch vddh irefd dc 10u
-rrefch vddh irefd 100meg
+rrefch vddh irefd 10g
 vamd snksrc snkd 0
 xdutd eld elcomd snkd irefd vcasnd 0 vddh 0 vddh 0 vddh vcmd vddh 0 hbridge
 rvcmc vcmc 0 1k
@@ -120,8 +120,8 @@ rleakdd elcomd 0 1g
 .meas tran vxin_10ua find v(xdutd.xin) when v(snksrc)=1.1
 .meas tran vxout_2ua_1v1 find v(xdutc.xout) when v(snksrc)=1.1
 .meas tran vxout_10ua_1v1 find v(xdutd.xout) when v(snksrc)=1.1
-.meas tran ratio_err_2ua_1v1_pct param='(isnk_lo_1v1/(100*(2u + (vddh - virefc)/100meg)) - 1)*100'
-.meas tran ratio_err_10ua_1v1_pct param='(isnk_hi_1v1/(100*(10u + (vddh - virefd)/100meg)) - 1)*100'
+.meas tran ratio_err_2ua_1v1_pct param='(isnk_lo_1v1/(100*(2u + (vddh - virefc)/10g)) - 1)*100'
+.meas tran ratio_err_10ua_1v1_pct param='(isnk_hi_1v1/(100*(10u + (vddh - virefd)/10g)) - 1)*100'
 .meas tran sink_err_2ua_1v1_pct param='(isnk_lo_1v1/200u - 1)*100'
 .meas tran sink_err_10ua_1v1_pct param='(isnk_hi_1v1/1m - 1)*100'
 .meas tran sink_err_2ua_4v_pct param='(isnk_lo_4v/200u - 1)*100'
