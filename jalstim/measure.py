@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+import numpy as np
+
 from .waveforms import WaveformError, column, edges, integral, pulses, value_at
 
 ELECTRODE_FARAD = 100e-9
@@ -78,9 +80,13 @@ def need_frames(found, count):
 
 def residual_nc(table, cycles=6):
     """Electrode charge after the last phase of the given cycle, magnitude."""
-    last = need_frames(frames(table), cycles)[-1]
+    return charge_after_nc(table, need_frames(frames(table), cycles)[-1])
+
+
+def charge_after_nc(table, frame):
+    """Electrode charge once the frame's phase 2 has settled, magnitude."""
     time = column(table, "time")
-    when = last.phase2[1] + SETTLE_AFTER_PHASE
+    when = frame.phase2[1] + SETTLE_AFTER_PHASE
     voltage = (value_at(time, column(table, "v(ncap)"), when)
                - value_at(time, column(table, "v(elcom)"), when))
     return abs(voltage) * ELECTRODE_FARAD * 1e9
@@ -154,40 +160,75 @@ def gm_figures(table, vcm):
     return slopes
 
 
-def ripple_mvpp(table, frame):
-    """Peak-to-peak of the core rail from tick 0 to the end of phase 1."""
+def ripple_mvpp(table, frame, phases=1):
+    """Smallest peak-to-peak of the core rail in any tick from tick 0 to the
+    end of phase 1, or of phase 2 with phases=2, and the largest."""
     time = column(table, "time")
     rail = column(table, "v(vdd_ip)")
     start = frame.phase1[0] - 4 * TICK
-    inside = (time >= start) & (time <= frame.phase1[1])
-    if not inside.any():
-        raise WaveformError("no rail samples in the frame")
-    return float(rail[inside].max() - rail[inside].min()) * 1e3
+    end = frame.phase1[1] if phases == 1 else frame.phase2[1]
+    amplitudes = []
+    for begin in np.arange(start, end - TICK / 2, TICK):
+        inside = (time >= begin) & (time <= min(begin + TICK, end))
+        if not inside.any():
+            raise WaveformError(f"no rail samples at {begin:.6g} s")
+        amplitudes.append(float(rail[inside].max() - rail[inside].min()) * 1e3)
+    return min(amplitudes), max(amplitudes)
 
 
-def ripple_shift_pct(table, least_mvpp=40.0, most_quiet_mvpp=10.0):
-    """Largest change of the phase-1 balance charge with ripple on.
+RIPPLE_GROUP = (
+    # (bal_en, sign of the difference, ripple on, phases that the ripple spans)
+    (False, +1, False, 2),
+    (True, +1, False, 2),
+    (True, -1, False, 2),
+    (False, +1, True, 2),
+    (True, +1, True, 1),
+    (True, -1, True, 2),
+)
 
-    For each current the record holds four frames at +40 mV: bal_en low and
-    high with ripple off, then bal_en low and high with ripple on. A frame
-    that should carry ripple and does not, or the reverse, voids the run."""
-    found = need_frames(frames(table), 8)
-    for index, frame in enumerate(found):
-        noisy = index % 4 >= 2
-        amplitude = ripple_mvpp(table, frame)
-        if noisy and amplitude < least_mvpp:
-            raise WaveformError(f"frame {index}: {amplitude:.1f} mVpp of ripple, {least_mvpp} expected")
-        if not noisy and amplitude > most_quiet_mvpp:
-            raise WaveformError(f"frame {index}: {amplitude:.1f} mVpp on a quiet rail")
-    shifts = []
-    for group in (found[0:4], found[4:8]):
+
+def check_ripple_group(table, group, least_mvpp, most_quiet_mvpp):
+    for frame, (balance, sign, noisy, phases) in zip(group, RIPPLE_GROUP):
+        where = f"frame at {frame.phase1[0]:.6g} s"
+        if (frame.difference >= 0) != (sign > 0):
+            raise WaveformError(f"{where}: difference {frame.difference * 1e3:.1f} mV has the wrong sign")
+        injected = frame.injected1 or frame.injected2
+        if injected != balance:
+            raise WaveformError(f"{where}: injection {'missing' if balance else 'with bal_en low'}")
+        least, most = ripple_mvpp(table, frame, phases)
+        if noisy and least < least_mvpp:
+            raise WaveformError(f"{where}: {least:.1f} mVpp of ripple in one tick, {least_mvpp} expected")
+        if not noisy and most > most_quiet_mvpp:
+            raise WaveformError(f"{where}: {most:.1f} mVpp on a quiet rail")
+
+
+def ripple_shifts_pct(table, least_mvpp=40.0, most_quiet_mvpp=10.0):
+    """Change of the balance charge with ripple on, for each current and sign.
+
+    For each current the record holds six frames: bal_en low at +40 mV, bal_en
+    high at +40 and -40 mV, all without ripple, then the same three with ripple
+    on. The balance charge is that of the injecting phase less the same phase
+    of the bal_en low frame under the same rail. A frame whose ripple, sign or
+    injection differs from that plan voids the run."""
+    size = len(RIPPLE_GROUP)
+    found = need_frames(frames(table), 2 * size)
+    shifts = {}
+    for label, group in (("200u", found[:size]), ("1m", found[size:2 * size])):
+        check_ripple_group(table, group, least_mvpp, most_quiet_mvpp)
         check_same_current(group)
-        quiet = group[1].charge1 - group[0].charge1
-        noisy = group[3].charge1 - group[2].charge1
-        if quiet <= 0:
-            raise WaveformError("no balance charge without ripple")
-        shifts.append(abs(noisy - quiet) / quiet * 100.0)
-    return max(shifts)
+        quiet_reference, quiet_plus, quiet_minus, noisy_reference, noisy_plus, noisy_minus = group
+        for sign, quiet, noisy in (("pos", quiet_plus.charge1 - quiet_reference.charge1,
+                                    noisy_plus.charge1 - noisy_reference.charge1),
+                                   ("neg", quiet_minus.charge2 - quiet_reference.charge2,
+                                    noisy_minus.charge2 - noisy_reference.charge2)):
+            if quiet <= 0:
+                raise WaveformError(f"no balance charge without ripple ({sign}, {label})")
+            shifts[f"{sign}_{label}"] = abs(noisy - quiet) / quiet * 100.0
+    return shifts
+
+
+def ripple_shift_pct(table, **keys):
+    return max(ripple_shifts_pct(table, **keys).values())
 
 
 def mean_over(time, signal, start, end):
@@ -228,6 +269,25 @@ def average_power_uw(table, start, end, pairs):
     return total / (end - start) * 1e6
 
 
+def bridge_bias_power_uw(table, start, end, voltage="v(vddh_ip)", current="i(vsup_h)"):
+    """Average VDDH power over [start, end] less the power of the electrode
+    current in the phases (stimulation and balance), which VDDH also carries.
+    What is left is the bridge's bias, its shifters and its switch drive."""
+    time = column(table, "time")
+    supply = column(table, voltage)
+    electrode = np.abs(column(table, "i(vel)"))
+    total = integral(time, supply * column(table, current), start, end)
+    windows = sorted(pulses(time, column(table, "v(ph1_a)"))
+                     + pulses(time, column(table, "v(ph2_a)")))
+    inside = [(max(begin, start), min(finish + PHASE_GUARD, end)) for begin, finish in windows
+              if finish + PHASE_GUARD > start and begin < end]
+    if not inside:
+        raise WaveformError("no phase in the power window")
+    for begin, finish in inside:
+        total -= integral(time, supply * electrode, begin, finish)
+    return total / (end - start) * 1e6
+
+
 def charge_outside_phases_nc(table, guard=2e-6):
     """Charge through the electrode outside the phase windows, absolute."""
     time = column(table, "time")
@@ -243,6 +303,24 @@ def charge_outside_phases_nc(table, guard=2e-6):
     if start < time[-1]:
         total += integral(time, current, start, float(time[-1]))
     return total * 1e9
+
+
+def dip_residual_nc(table, frames_after=2):
+    """Residual charge a given number of frames after the frame whose phase 1
+    holds a dip of the core rail, magnitude. The dip is where v(vdd_ip) falls
+    under half of its peak."""
+    time = column(table, "time")
+    rail = column(table, "v(vdd_ip)")
+    level = 0.5 * float(rail.max())
+    found = frames(table)
+    dipped = []
+    for index, frame in enumerate(found):
+        inside = (time >= frame.phase1[0]) & (time <= frame.phase1[1])
+        if inside.any() and float(rail[inside].min()) < level:
+            dipped.append(index)
+    if len(dipped) != 1:
+        raise WaveformError(f"{len(dipped)} frames with a core rail dip in phase 1, 1 expected")
+    return charge_after_nc(table, need_frames(found, dipped[0] + frames_after + 1)[-1])
 
 
 def thresholds_mv(table):

@@ -9,6 +9,8 @@ import sys
 from . import measure
 from .waveforms import WaveformError, read_table
 
+FRAME_SECONDS = 1e-3
+
 
 def parameter(name):
     value = os.environ.get(f"SIGNOFF_{name.upper()}")
@@ -33,7 +35,9 @@ def gm(table):
 
 
 def ripple(table):
-    return [("shift_pct", measure.ripple_shift_pct(table))]
+    shifts = measure.ripple_shifts_pct(table)
+    return [("shift_pct", max(shifts.values()))] + [
+        (f"shift_{label}_pct", value) for label, value in shifts.items()]
 
 
 def droop(table):
@@ -42,18 +46,25 @@ def droop(table):
 
 def power(table):
     found = measure.need_frames(measure.frames(table), 2)
-    pairs = [("v(vdda_n)", "i(vsup_a)"), ("v(vdd_ip)", "i(vmeas_core)")]
-    period = 1e-3
-    acting = measure.average_power_uw(table, found[0].phase1[0] - 60e-6,
-                                      found[0].phase1[0] - 60e-6 + period, pairs)
-    idle = measure.average_power_uw(table, found[1].phase1[0] - 60e-6,
-                                    found[1].phase1[0] - 60e-6 + period, pairs)
-    return [("power_uw", max(acting, idle)), ("power_acting_uw", acting),
-            ("power_idle_uw", idle)]
+    engine = [("v(vdda_n)", "i(vsup_a)"), ("v(vdd_ip)", "i(vmeas_core)")]
+    figures = {}
+    for label, frame in (("acting", found[0]), ("idle", found[1])):
+        start = frame.phase1[0] - 60e-6
+        end = start + FRAME_SECONDS
+        figures[label] = measure.average_power_uw(table, start, end, engine)
+        figures[f"vdda_{label}"] = measure.average_power_uw(table, start, end, engine[:1])
+        figures[f"bridge_{label}"] = measure.bridge_bias_power_uw(table, start, end)
+    return [("power_uw", max(figures["acting"], figures["idle"])),
+            ("power_acting_uw", figures["acting"]),
+            ("power_idle_uw", figures["idle"]),
+            ("power_vdda_acting_uw", figures["vdda_acting"]),
+            ("power_vdda_idle_uw", figures["vdda_idle"]),
+            ("power_bridge_bias_uw", max(figures["bridge_acting"], figures["bridge_idle"]))]
 
 
 def startup(table):
-    return [("dc_charge_nc", measure.charge_outside_phases_nc(table))]
+    return [("dc_charge_nc", measure.charge_outside_phases_nc(table)),
+            ("dip_residual_nc", measure.dip_residual_nc(table))]
 
 
 def deadzone(table):

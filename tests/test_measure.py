@@ -131,57 +131,118 @@ def test_slope_refuses_mixed_signs():
 
 # RIPPLE
 
-def rail(time, frames=8, mvpp=50.0):
-    """Core rail with a square on alternate samples in frames 2, 3, 6 and 7,
-    from tick 0 to the end of phase 1 (the record is too coarse for 20 MHz)."""
+NOISY = {3: 2, 4: 1, 5: 2}   # frame in a group of six: phases that its ripple spans
+
+
+def rail(time, mvpp=50.0, noisy=NOISY, frames=12):
+    """Core rail with a square on alternate samples from tick 0 to the end of
+    the given phase (the record is too coarse for 20 MHz)."""
     voltage = np.full_like(time, VDD)
     square = np.where(np.arange(time.size) % 2 == 0, 0.5, -0.5) * mvpp * 1e-3
     for index in range(frames):
-        if index % 4 >= 2:
+        phases = noisy.get(index % 6)
+        if phases:
             start = 25e-6 + index * 1e-3 - 1e-6
-            inside = (time >= start) & (time < start + 117e-6)
+            end = start + 1e-6 + (95e-6 if phases == 1 else 155e-6)
+            inside = (time >= start) & (time < end)
             voltage[inside] += square[inside]
     return voltage
 
 
-def ripple_record(quiet_extra, noisy_extra, mvpp=50.0):
+def ripple_frames(balance, current):
+    """balance: {(sign, noisy): extra phase current}, per group of six."""
     frames = []
-    for current, noisy in zip((0.2e-3, 1e-3), noisy_extra):
-        for extra in (0.0, quiet_extra, 0.0, noisy):
-            frame = plain(0.04, current=current)
-            frame["current1"] = current + extra
-            if extra:
-                frame["inject"] = 1
-            frames.append(frame)
-    return record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, mvpp=mvpp)})
+    for sign, on, noisy in ((1, False, False), (1, True, False), (-1, True, False),
+                            (1, False, True), (1, True, True), (-1, True, True)):
+        frame = plain(0.04 * sign, current=current)
+        if on:
+            extra = balance[(sign, noisy)]
+            if sign > 0:
+                frame.update(current1=current + extra, inject=1)
+            else:
+                frame.update(current2=current + extra, inject=2)
+        frames.append(frame)
+    return frames
 
 
-@pytest.mark.parametrize("noisy", [(88e-6, 80e-6), (80e-6, 88e-6)])
-def test_ripple_takes_worse_current(noisy):
-    assert measure.ripple_shift_pct(ripple_record(80e-6, noisy)) == pytest.approx(10.0, abs=0.1)
+def ripple_record(first, second, mvpp=50.0, noisy=NOISY):
+    frames = ripple_frames(first, 0.2e-3) + ripple_frames(second, 1e-3)
+    return record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, mvpp, noisy)})
+
+
+def balance(plus=80e-6, minus=80e-6, noisy_plus=None, noisy_minus=None):
+    return {(1, False): plus, (-1, False): minus,
+            (1, True): plus if noisy_plus is None else noisy_plus,
+            (-1, True): minus if noisy_minus is None else noisy_minus}
+
+
+def test_ripple_without_change_is_zero():
+    assert measure.ripple_shift_pct(ripple_record(balance(), balance())) == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("first,second", [(88e-6, 84e-6), (84e-6, 88e-6)])
+def test_ripple_takes_worse_current(first, second):
+    table = ripple_record(balance(noisy_plus=first), balance(noisy_plus=second))
+    assert measure.ripple_shift_pct(table) == pytest.approx(10.0, abs=0.1)
+
+
+@pytest.mark.parametrize("plus,minus", [(72e-6, 76e-6), (76e-6, 72e-6)])
+def test_ripple_takes_worse_sign(plus, minus):
+    table = ripple_record(balance(noisy_plus=plus, noisy_minus=minus), balance())
+    shifts = measure.ripple_shifts_pct(table)
+    assert shifts["pos_200u"] == pytest.approx((80 - plus * 1e6) / 80 * 100, abs=0.1)
+    assert shifts["neg_200u"] == pytest.approx((80 - minus * 1e6) / 80 * 100, abs=0.1)
+    assert measure.ripple_shift_pct(table) == pytest.approx(10.0, abs=0.1)
+
+
+def test_ripple_negative_sign_reads_phase_two():
+    table = ripple_record(balance(minus=40e-6, noisy_minus=20e-6), balance())
+    assert measure.ripple_shifts_pct(table)["neg_200u"] == pytest.approx(50.0, abs=0.2)
 
 
 def test_ripple_refuses_mixed_currents():
-    table = ripple_record(80e-6, (80e-6, 80e-6))
-    frames = []
-    for index, current in enumerate((0.2e-3, 0.2e-3, 0.2e-3, 0.2e-3, 0.2e-3, 1e-3, 1e-3, 1e-3)):
-        frame = plain(0.04, current=current)
-        if index % 2:
-            frame.update(current1=current + 80e-6, inject=1)
-        frames.append(frame)
+    frames = ripple_frames(balance(), 0.2e-3)[:5] + ripple_frames(balance(), 1e-3)[5:]
+    frames += ripple_frames(balance(), 1e-3)
     mixed = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time)})
     with pytest.raises(WaveformError, match="different stimulation currents"):
         measure.ripple_shift_pct(mixed)
-    assert measure.ripple_shift_pct(table) == pytest.approx(0.0, abs=0.05)
 
 
 def test_ripple_missing_stimulus_voids_the_run():
     with pytest.raises(WaveformError, match="mVpp of ripple"):
-        measure.ripple_shift_pct(ripple_record(80e-6, (80e-6, 80e-6), mvpp=0.0))
+        measure.ripple_shift_pct(ripple_record(balance(), balance(), mvpp=0.0))
 
 
-def test_ripple_shift_is_magnitude():
-    assert measure.ripple_shift_pct(ripple_record(80e-6, (64e-6, 80e-6))) == pytest.approx(20.0, abs=0.1)
+def test_ripple_short_of_phase_two_voids_the_run():
+    table = ripple_record(balance(), balance(), noisy={3: 2, 4: 1, 5: 1})
+    with pytest.raises(WaveformError, match="mVpp of ripple"):
+        measure.ripple_shift_pct(table)
+
+
+def test_ripple_on_a_quiet_frame_voids_the_run():
+    table = ripple_record(balance(), balance(), noisy={1: 1, 3: 2, 4: 1, 5: 2})
+    with pytest.raises(WaveformError, match="quiet rail"):
+        measure.ripple_shift_pct(table)
+
+
+def test_ripple_reference_must_not_inject():
+    frames = ripple_frames(balance(), 0.2e-3) + ripple_frames(balance(), 1e-3)
+    frames[3]["inject"] = 1
+    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time)})
+    with pytest.raises(WaveformError, match="bal_en low"):
+        measure.ripple_shift_pct(table)
+
+
+def test_ripple_needs_balance_charge():
+    with pytest.raises(WaveformError, match="no balance charge"):
+        measure.ripple_shift_pct(ripple_record(balance(plus=-8e-6, noisy_plus=-8e-6), balance()))
+
+
+def test_ripple_needs_twelve_frames():
+    frames = ripple_frames(balance(), 0.2e-3)
+    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, frames=6)})
+    with pytest.raises(WaveformError, match="needed"):
+        measure.ripple_shift_pct(table)
 
 
 # DROOP
@@ -218,6 +279,61 @@ def test_average_power_known_answer():
     assert measure.average_power_uw(table, 0.0, 1e-3, [("v(vdda_n)", "ia")]) == pytest.approx(10.0)
 
 
+def bridge_table(bias):
+    """VDDH at 5 V carrying the electrode current in the phases plus a bias."""
+    def supplies(time):
+        return {"v(vddh_ip)": np.full_like(time, 5.0)}
+    table = record([plain(0.05, current=1e-3), plain(0.0, current=1e-3)], extra=supplies)
+    table["i(vsup_h)"] = np.abs(table["i(vel)"]) + bias
+    return table
+
+
+def test_bridge_bias_power_known_answer():
+    table = bridge_table(1e-6)
+    assert measure.bridge_bias_power_uw(table, 0.0, 1e-3) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_bridge_bias_power_sees_double_bias():
+    table = bridge_table(2e-6)
+    assert measure.bridge_bias_power_uw(table, 0.0, 1e-3) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_bridge_bias_power_needs_a_phase():
+    table = bridge_table(1e-6)
+    with pytest.raises(WaveformError, match="no phase"):
+        measure.bridge_bias_power_uw(table, 200e-6, 900e-6)
+
+
+def test_bridge_bias_power_needs_its_supply():
+    table = bridge_table(1e-6)
+    del table["i(vsup_h)"]
+    with pytest.raises(WaveformError, match="missing"):
+        measure.bridge_bias_power_uw(table, 0.0, 1e-3)
+
+
+def power_table(acting, idle):
+    def supplies(time):
+        first = time < 1025e-6 - 60e-6 + 40e-6
+        return {"v(vdda_n)": np.full_like(time, 5.0), "i(vsup_a)": np.where(first, acting, idle),
+                "v(vdd_ip)": np.full_like(time, VDD), "i(vmeas_core)": np.zeros_like(time),
+                "v(vddh_ip)": np.full_like(time, 5.0)}
+    table = record([plain(0.05), plain(0.0), plain(0.0)], extra=supplies)
+    table["i(vsup_h)"] = np.abs(table["i(vel)"]) + 0.5e-6
+    return table
+
+
+@pytest.mark.parametrize("acting,idle", [(2e-6, 1e-6), (1e-6, 2e-6)])
+def test_post_power_takes_worse_frame(tmp_path, acting, idle):
+    write(power_table(acting, idle), tmp_path / "power.dat")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
+    result = subprocess.run([sys.executable, "-m", "jalstim.post", "power"], env=environment,
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["power_uw"]) == pytest.approx(10.0, rel=1e-2)
+    assert float(figures["power_bridge_bias_uw"]) == pytest.approx(2.5, rel=1e-2)
+
+
 def test_charge_outside_phases_known_answer():
     table = record([plain(0.0), plain(0.0)])
     time = table["time"]
@@ -227,6 +343,54 @@ def test_charge_outside_phases_known_answer():
 
 def test_phases_are_not_counted_outside():
     assert measure.charge_outside_phases_nc(record([plain(0.0)] * 2)) == pytest.approx(0.0, abs=1e-3)
+
+
+# CORE RAIL DIP
+
+def dipped_rail(dip_frame, start=60e-6, length=20e-6):
+    def extra(time):
+        rail = np.full_like(time, VDD)
+        begin = 25e-6 + dip_frame * 1e-3 + start
+        rail[(time >= begin) & (time < begin + length)] = 0.0
+        return {"v(vdd_ip)": rail}
+    return extra
+
+
+def dip_record(differences, dip_frame=0, **keys):
+    return record([plain(difference) for difference in differences],
+                  extra=dipped_rail(dip_frame, **keys))
+
+
+@pytest.mark.parametrize("last", [0.01, -0.01])
+def test_dip_residual_two_frames_after(last):
+    table = dip_record([0.2, 0.05, last, 0.3])
+    assert measure.dip_residual_nc(table) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_dip_residual_follows_the_dip():
+    table = dip_record([0.0, 0.2, 0.05, 0.02, 0.3], dip_frame=1)
+    assert measure.dip_residual_nc(table) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_dip_residual_needs_the_later_frames():
+    with pytest.raises(WaveformError, match="needed"):
+        measure.dip_residual_nc(dip_record([0.2, 0.05]))
+
+
+def test_dip_residual_needs_a_dip():
+    table = record([plain(0.2)] * 3, extra=lambda time: {"v(vdd_ip)": np.full_like(time, VDD)})
+    with pytest.raises(WaveformError, match="0 frames"):
+        measure.dip_residual_nc(table)
+
+
+def test_dip_outside_phase_one_is_no_dip():
+    with pytest.raises(WaveformError, match="0 frames"):
+        measure.dip_residual_nc(dip_record([0.2, 0.05, 0.01], start=100e-6))
+
+
+def test_dip_residual_needs_the_rail():
+    with pytest.raises(WaveformError, match="missing"):
+        measure.dip_residual_nc(record([plain(0.2)] * 3))
 
 
 # DEAD ZONE
