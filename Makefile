@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim blocks unit signoff test clean
+.PHONY: all rtl layout sim blocks crossings unit signoff test clean
 
 all: rtl
 
@@ -33,7 +33,8 @@ layout: $(LAYOUTS)
 
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.
-sim: rtl
+# A drawn block is simulated from its layout, so the layout is built too.
+sim: rtl layout
 	$(SIGNOFF) sim signoff/jalstim.toml train --corner tt --at istim=1e-3 --at offset=0.1
 
 # BLOCK BENCHES
@@ -41,8 +42,17 @@ BLOCK_BENCHES := hbridge_block lsup_block vddok_block subtractor_block deadzone_
 CORNER ?= tt
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do \
-		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER); \
+		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) -j 2; \
 	done
+
+# CORNER CROSSINGS
+# Each block's shortest bench at every crossing in benches/blocks/blocks.toml,
+# one run at a time, into build/crossings.md. Failed runs stay in the table and
+# make the target fail.
+CROSSING_BENCHES ?= $(BLOCK_BENCHES)
+crossings:
+	mkdir -p build
+	$(PYTHON) -m jalstim.crossings build/crossings.md $(CROSSING_BENCHES)
 
 # CHECKS
 unit:
