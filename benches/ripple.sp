@@ -2,23 +2,23 @@ jalstim balance charge under ripple on the core rail
 * Six frames for each current (200 uA, then 1 mA): bal_en low at +40 mV, bal_en
 * high at +40 mV and at -40 mV without ripple, then the same three frames with
 * 50 mVpp 20 MHz square ripple on VDD from tick 0 to the end of the injecting
-* phase. The bal_en low frame carries ripple through both phases, so it is the
-* reference for either sign.
+* phase. The bal_en low frame carries ripple through both phases only, since it
+* samples nothing that is used, and is the reference for either sign.
 .param vcm=1.75 trst=22u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_s 0 {vdd}
 * 20 MHz bursts, each centred on the rail by a -25 mV step while it lasts
-vrip3 vdd_s vdd_1 pulse(0 0.05 3024u 1n 1n 24n 50n 3140)
+vrip3 vdd_s vdd_1 pulse(0 0.05 3064u 1n 1n 24n 50n 2340)
 vrip4 vdd_1 vdd_2 pulse(0 0.05 4024u 1n 1n 24n 50n 1940)
 vrip5 vdd_2 vdd_3 pulse(0 0.05 5024u 1n 1n 24n 50n 3140)
-vrip9 vdd_3 vdd_4 pulse(0 0.05 9024u 1n 1n 24n 50n 3140)
+vrip9 vdd_3 vdd_4 pulse(0 0.05 9064u 1n 1n 24n 50n 2340)
 vrip10 vdd_4 vdd_5 pulse(0 0.05 10024u 1n 1n 24n 50n 1940)
 vrip11 vdd_5 vdd_6 pulse(0 0.05 11024u 1n 1n 24n 50n 3140)
-vmid3 vdd_6 vdd_m1 pulse(0 -0.025 3024u 1n 1n 157u 1 1)
+vmid3 vdd_6 vdd_m1 pulse(0 -0.025 3064u 1n 1n 117u 1 1)
 vmid4 vdd_m1 vdd_m2 pulse(0 -0.025 4024u 1n 1n 97u 1 1)
 vmid5 vdd_m2 vdd_m3 pulse(0 -0.025 5024u 1n 1n 157u 1 1)
-vmid9 vdd_m3 vdd_m4 pulse(0 -0.025 9024u 1n 1n 157u 1 1)
+vmid9 vdd_m3 vdd_m4 pulse(0 -0.025 9064u 1n 1n 117u 1 1)
 vmid10 vdd_m4 vdd_m5 pulse(0 -0.025 10024u 1n 1n 97u 1 1)
 vmid11 vdd_m5 vdd_r pulse(0 -0.025 11024u 1n 1n 157u 1 1)
 iiref vddh_n iref_n pwl(0 2u 5225u 2u 5225.1u 10u)
@@ -38,8 +38,8 @@ vdv dv_node 0 pwl(0 0.04 1224.9u 0.04 1225u -0.04 2224.9u -0.04 2225u 0.04 4224.
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
-* The time step may grow to 1 us in the idle ticks; the bursts set their own.
-tran 100n 11200u 0 1u
+* The time step may grow to 200 ns in the idle ticks; the bursts set their own.
+tran 100n 11200u 0 200n
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)

@@ -160,12 +160,13 @@ def gm_figures(table, vcm):
     return slopes
 
 
-def ripple_mvpp(table, frame, phases=1):
-    """Smallest peak-to-peak of the core rail in any tick from tick 0 to the
-    end of phase 1, or of phase 2 with phases=2, and the largest."""
+def ripple_mvpp(table, frame, phases=1, from_tick0=True):
+    """Smallest peak-to-peak of the core rail in any tick from tick 0 (or from
+    the start of phase 1) to the end of phase 1 (or of phase 2 with phases=2),
+    and the largest."""
     time = column(table, "time")
     rail = column(table, "v(vdd_ip)")
-    start = frame.phase1[0] - 4 * TICK
+    start = frame.phase1[0] - (4 * TICK if from_tick0 else 0.0)
     end = frame.phase1[1] if phases == 1 else frame.phase2[1]
     amplitudes = []
     for begin in np.arange(start, end - TICK / 2, TICK):
@@ -177,25 +178,25 @@ def ripple_mvpp(table, frame, phases=1):
 
 
 RIPPLE_GROUP = (
-    # (bal_en, sign of the difference, ripple on, phases that the ripple spans)
-    (False, +1, False, 2),
-    (True, +1, False, 2),
-    (True, -1, False, 2),
-    (False, +1, True, 2),
-    (True, +1, True, 1),
-    (True, -1, True, 2),
+    # (bal_en, sign of the difference, ripple on, phases spanned, from tick 0)
+    (False, +1, False, 2, True),
+    (True, +1, False, 2, True),
+    (True, -1, False, 2, True),
+    (False, +1, True, 2, False),
+    (True, +1, True, 1, True),
+    (True, -1, True, 2, True),
 )
 
 
 def check_ripple_group(table, group, least_mvpp, most_quiet_mvpp):
-    for frame, (balance, sign, noisy, phases) in zip(group, RIPPLE_GROUP):
+    for frame, (balance, sign, noisy, phases, from_tick0) in zip(group, RIPPLE_GROUP):
         where = f"frame at {frame.phase1[0]:.6g} s"
         if (frame.difference >= 0) != (sign > 0):
             raise WaveformError(f"{where}: difference {frame.difference * 1e3:.1f} mV has the wrong sign")
         injected = frame.injected1 or frame.injected2
         if injected != balance:
             raise WaveformError(f"{where}: injection {'missing' if balance else 'with bal_en low'}")
-        least, most = ripple_mvpp(table, frame, phases)
+        least, most = ripple_mvpp(table, frame, phases, from_tick0)
         if noisy and least < least_mvpp:
             raise WaveformError(f"{where}: {least:.1f} mVpp of ripple in one tick, {least_mvpp} expected")
         if not noisy and most > most_quiet_mvpp:
@@ -207,8 +208,9 @@ def ripple_shifts_pct(table, least_mvpp=40.0, most_quiet_mvpp=10.0):
 
     For each current the record holds six frames: bal_en low at +40 mV, bal_en
     high at +40 and -40 mV, all without ripple, then the same three with ripple
-    on. The balance charge is that of the injecting phase less the same phase
-    of the bal_en low frame under the same rail. A frame whose ripple, sign or
+    on, from tick 0 through the injecting phase and through both phases in the
+    bal_en low frame. The balance charge is that of the injecting phase less
+    the same phase of the bal_en low frame under the same rail. A frame whose ripple, sign or
     injection differs from that plan voids the run."""
     size = len(RIPPLE_GROUP)
     found = need_frames(frames(table), 2 * size)

@@ -131,7 +131,7 @@ def test_slope_refuses_mixed_signs():
 
 # RIPPLE
 
-NOISY = {3: 2, 4: 1, 5: 2}   # frame in a group of six: phases that its ripple spans
+NOISY = {3: (2, False), 4: (1, True), 5: (2, True)}   # frame of a group: phases, from tick 0
 
 
 def rail(time, mvpp=50.0, noisy=NOISY, frames=12):
@@ -140,10 +140,11 @@ def rail(time, mvpp=50.0, noisy=NOISY, frames=12):
     voltage = np.full_like(time, VDD)
     square = np.where(np.arange(time.size) % 2 == 0, 0.5, -0.5) * mvpp * 1e-3
     for index in range(frames):
-        phases = noisy.get(index % 6)
-        if phases:
-            start = 25e-6 + index * 1e-3 - 1e-6
-            end = start + 1e-6 + (95e-6 if phases == 1 else 155e-6)
+        span = noisy.get(index % 6)
+        if span:
+            phases, from_tick0 = span
+            start = 25e-6 + index * 1e-3 - 1e-6 + (0.0 if from_tick0 else 40e-6)
+            end = 25e-6 + index * 1e-3 + (95e-6 if phases == 1 else 155e-6)
             inside = (time >= start) & (time < end)
             voltage[inside] += square[inside]
     return voltage
@@ -214,13 +215,19 @@ def test_ripple_missing_stimulus_voids_the_run():
 
 
 def test_ripple_short_of_phase_two_voids_the_run():
-    table = ripple_record(balance(), balance(), noisy={3: 2, 4: 1, 5: 1})
+    table = ripple_record(balance(), balance(), noisy={3: (2, False), 4: (1, True), 5: (1, True)})
+    with pytest.raises(WaveformError, match="mVpp of ripple"):
+        measure.ripple_shift_pct(table)
+
+
+def test_ripple_late_in_a_balance_frame_voids_the_run():
+    table = ripple_record(balance(), balance(), noisy={3: (2, False), 4: (1, False), 5: (2, True)})
     with pytest.raises(WaveformError, match="mVpp of ripple"):
         measure.ripple_shift_pct(table)
 
 
 def test_ripple_on_a_quiet_frame_voids_the_run():
-    table = ripple_record(balance(), balance(), noisy={1: 1, 3: 2, 4: 1, 5: 2})
+    table = ripple_record(balance(), balance(), noisy={1: (1, True), 3: (2, False), 4: (1, True), 5: (2, True)})
     with pytest.raises(WaveformError, match="quiet rail"):
         measure.ripple_shift_pct(table)
 
