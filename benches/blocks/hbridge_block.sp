@@ -24,7 +24,7 @@ xshkeepa keep keepa keepba off vdd vddh 0 lsup
 xshph1a ph1 p1a p1ba off vdd vddh 0 lsup
 xshph2a ph2 p2a p2ba off vdd vddh 0 lsup
 xduta ela elcoma snka irefa vcasna p1a p1ba p2a p2ba keepa keepba vcma vddh 0 hbridge
-cholda vcasna 0 20f ; hold cascode gate
+cholda vcasna 0 0.3p ; gate of the hold block's balance cascode, 200 um^2 in saturation
 vcmsa vcmsrca 0 {vcm}
 rvcma vcmsrca vcma 1k
 vama ela era 0
@@ -39,7 +39,7 @@ xshkeepb keep keepb keepbb off vdd vddh 0 lsup
 xshph1b ph1 p1b p1bb off vdd vddh 0 lsup
 xshph2b ph2 p2b p2bb off vdd vddh 0 lsup
 xdutb elb elcomb snkb irefb vcasnb p1b p1bb p2b p2bb keepb keepbb vcmb vddh 0 hbridge
-choldb vcasnb 0 20f ; hold cascode gate
+choldb vcasnb 0 0.3p ; as cholda
 vcmsb vcmsrcb 0 {vcm}
 rvcmb vcmsrcb vcmb 1k
 vamb elb erb 0
@@ -96,6 +96,16 @@ rleakdd elcomd 0 1g
 * BIAS AND HEADROOM
 .meas tran vcasn_2ua_v find v(vcasna) at=20u
 .meas tran vcasn_10ua_v find v(vcasnb) at=20u
+
+* VCASN DISTURBANCE
+* The phase switches kick VCASN through the sink cascodes, and the bias
+* generator runs at IREF/10, so its recovery is slowest at 2 uA.
+.meas tran vcasn_max_2ua max v(vcasna) from=35u to=160u
+.meas tran vcasn_min_2ua min v(vcasna) from=35u to=160u
+.meas tran vcasn_max_10ua max v(vcasnb) from=35u to=160u
+.meas tran vcasn_min_10ua min v(vcasnb) from=35u to=160u
+.meas tran vcasn_swing_2ua_mv param='(vcasn_max_2ua - vcasn_min_2ua)*1e3'
+.meas tran vcasn_swing_10ua_mv param='(vcasn_max_10ua - vcasn_min_10ua)*1e3'
 .meas tran snk_ph1_10ua_v find v(snkb) at=85u
 .meas tran snk_ph2_10ua_v find v(snkb) at=145u
 .meas tran vcom_ph1 find v(elcomb) at=65u
