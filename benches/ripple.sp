@@ -38,8 +38,7 @@ vdv dv_node 0 pwl(0 0.04 1224.9u 0.04 1225u -0.04 2224.9u -0.04 2225u 0.04 4224.
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
-* The time step may grow to 200 ns in the idle ticks; the bursts set their own.
-tran 100n 11200u 0 200n
+tran 100n 11200u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)

@@ -14,10 +14,7 @@ vdv dv_node 0 {offset}
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
-* The time step may grow to 200 ns in the idle ticks. Against a 100 ns cap this
-* moved gm at tt and vcm 3 V by 0.02% and ran 1.6 times faster. Steps of 1 us
-* let a rejected step reach back past a clock edge that d_cosim had taken.
-tran 100n 5.23m 0 200n
+tran 100n 5.23m
 set wr_singlescale
 set wr_vecnames
 wrdata train.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
