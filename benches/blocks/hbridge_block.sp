@@ -19,12 +19,12 @@ xok vdd off vddh 0 vddok
 
 * CHANNEL A, IREF 2 uA
 ireflo vddh irefa dc 2u
-rreflo vddh irefa 100meg
+rreflo vddh irefa 10g
 xshkeepa keep keepa keepba off vdd vddh 0 lsup
 xshph1a ph1 p1a p1ba off vdd vddh 0 lsup
 xshph2a ph2 p2a p2ba off vdd vddh 0 lsup
 xduta ela elcoma snka irefa vcasna p1a p1ba p2a p2ba keepa keepba vcma vddh 0 hbridge
-cholda vcasna 0 20f ; hold cascode gate
+cholda vcasna 0 0.3p ; gate of the hold block's balance cascode, 200 um^2 in saturation
 vcmsa vcmsrca 0 {vcm}
 rvcma vcmsrca vcma 1k
 vama ela era 0
@@ -34,12 +34,12 @@ rleaka eca elcoma 10meg ; sets the initial capacitor voltage against junction le
 
 * CHANNEL B, IREF 10 uA
 irefhi vddh irefb dc 10u
-rrefhi vddh irefb 100meg
+rrefhi vddh irefb 10g
 xshkeepb keep keepb keepbb off vdd vddh 0 lsup
 xshph1b ph1 p1b p1bb off vdd vddh 0 lsup
 xshph2b ph2 p2b p2bb off vdd vddh 0 lsup
 xdutb elb elcomb snkb irefb vcasnb p1b p1bb p2b p2bb keepb keepbb vcmb vddh 0 hbridge
-choldb vcasnb 0 20f ; hold cascode gate
+choldb vcasnb 0 0.3p ; as cholda
 vcmsb vcmsrcb 0 {vcm}
 rvcmb vcmsrcb vcmb 1k
 vamb elb erb 0
@@ -51,11 +51,11 @@ rleakb ecb elcomb 10meg
 * Switches open, SNK ramped from 0 to VDDH.
 vsnk snksrc 0 pwl(0 0 200u {vddh})
 irefcl vddh irefc dc 2u
-rrefcl vddh irefc 100meg
+rrefcl vddh irefc 10g
 vamc snksrc snkc 0
 xdutc elc elcomc snkc irefc vcasnc 0 vddh 0 vddh 0 vddh vcmc vddh 0 hbridge
 irefch vddh irefd dc 10u
-rrefch vddh irefd 100meg
+rrefch vddh irefd 10g
 vamd snksrc snkd 0
 xdutd eld elcomd snkd irefd vcasnd 0 vddh 0 vddh 0 vddh vcmd vddh 0 hbridge
 rvcmc vcmc 0 1k
@@ -96,6 +96,16 @@ rleakdd elcomd 0 1g
 * BIAS AND HEADROOM
 .meas tran vcasn_2ua_v find v(vcasna) at=20u
 .meas tran vcasn_10ua_v find v(vcasnb) at=20u
+
+* VCASN DISTURBANCE
+* The phase switches kick VCASN through the sink cascodes, and the bias
+* generator runs at IREF/10, so its recovery is slowest at 2 uA.
+.meas tran vcasn_max_2ua max v(vcasna) from=35u to=160u
+.meas tran vcasn_min_2ua min v(vcasna) from=35u to=160u
+.meas tran vcasn_max_10ua max v(vcasnb) from=35u to=160u
+.meas tran vcasn_min_10ua min v(vcasnb) from=35u to=160u
+.meas tran vcasn_swing_2ua_mv param='(vcasn_max_2ua - vcasn_min_2ua)*1e3'
+.meas tran vcasn_swing_10ua_mv param='(vcasn_max_10ua - vcasn_min_10ua)*1e3'
 .meas tran snk_ph1_10ua_v find v(snkb) at=85u
 .meas tran snk_ph2_10ua_v find v(snkb) at=145u
 .meas tran vcom_ph1 find v(elcomb) at=65u
@@ -120,8 +130,8 @@ rleakdd elcomd 0 1g
 .meas tran vxin_10ua find v(xdutd.xin) when v(snksrc)=1.1
 .meas tran vxout_2ua_1v1 find v(xdutc.xout) when v(snksrc)=1.1
 .meas tran vxout_10ua_1v1 find v(xdutd.xout) when v(snksrc)=1.1
-.meas tran ratio_err_2ua_1v1_pct param='(isnk_lo_1v1/(100*(2u + (vddh - virefc)/100meg)) - 1)*100'
-.meas tran ratio_err_10ua_1v1_pct param='(isnk_hi_1v1/(100*(10u + (vddh - virefd)/100meg)) - 1)*100'
+.meas tran ratio_err_2ua_1v1_pct param='(isnk_lo_1v1/(100*(2u + (vddh - virefc)/10g)) - 1)*100'
+.meas tran ratio_err_10ua_1v1_pct param='(isnk_hi_1v1/(100*(10u + (vddh - virefd)/10g)) - 1)*100'
 .meas tran sink_err_2ua_1v1_pct param='(isnk_lo_1v1/200u - 1)*100'
 .meas tran sink_err_10ua_1v1_pct param='(isnk_hi_1v1/1m - 1)*100'
 .meas tran sink_err_2ua_4v_pct param='(isnk_lo_4v/200u - 1)*100'
