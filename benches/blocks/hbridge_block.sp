@@ -98,8 +98,9 @@ rleakdd elcomd 0 1g
 .meas tran vcasn_10ua_v find v(vcasnb) at=20u
 
 * VCASN DISTURBANCE
-* The phase switches kick VCASN through the sink cascodes, and the bias
-* generator runs at IREF/10, so its recovery is slowest at 2 uA.
+* The phase switches kick the IREF line through the sink, and VCASN follows
+* for a few microseconds after each phase edge. Its generator runs at IREF/40,
+* so the recovery is slowest at 2 uA.
 .meas tran vcasn_max_2ua max v(vcasna) from=35u to=160u
 .meas tran vcasn_min_2ua min v(vcasna) from=35u to=160u
 .meas tran vcasn_max_10ua max v(vcasnb) from=35u to=160u
