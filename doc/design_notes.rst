@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix that is now in the files. Block figures come from the block benches in
+Each entry is a failure met while building the first and second cuts, with
+its cause and the fix that is now in the files. Block figures come from the block benches in
 benches/blocks (``make blocks CORNER=...``), whole-circuit figures from the
 benches named in signoff/jalstim.toml.
 
@@ -12,8 +12,10 @@ Stimulator and level shifters
 - **Mirror ratio off at the corners.** One wide sink instance (nf=200) against
   a 10 um input gave +1.3% at ss_cold and -1.0% at ff_hot, because the kit's
   threshold adjustment follows each instance's total width, not its finger
-  width. The sink now repeats the input's unit instance 100 times, and the
-  ratio error is under 0.02% at every corner (hbridge_block).
+  width. The sink is now the input's unit instance with m=100 (first cut: 100
+  repeated instances), and the ratio error is 0.0065% at 2 uA and 0.0050% at
+  10 uA at tt (hbridge_block). Both phases share that sink, so the one
+  mismatch draw of m=100 moves both amplitudes together and no row.
 - **Input cascode in triode.** VCASN sits about two thresholds up for the
   hold block, which left only 0.17 V across the input cascode. The cascode was
   made weak (W 5 L 2 a unit) and the mirror L 2, so the mirror drain sits at
@@ -21,13 +23,34 @@ Stimulator and level shifters
 - **VCASN above range.** Two diodes at the full IREF gave 1.92 V at 10 uA.
   Feeding them IREF/4 through a PMOS mirror brought VCASN to 1.56 to 1.75 V
   at tt (hbridge_block, 2 and 10 uA).
+- **Bias that no figure counted.** The IREF/4 generator drew 1.25 IREF from
+  VDDH in every tick, about 62 uW at 10 uA. The sink's line now takes IREF/20
+  and the hold's line IREF/40, each through its own PMOS mirror into diodes
+  scaled to the same current density, and power_bridge_bias_uw reads 6.7 uW
+  at 10 uA (power bench, tt). VCASN is 1.54 and 1.72 V at 2 and 10 uA.
+- **Sink kicks on the cascode bias.** With one line for the sink and the hold,
+  the sink's cascodes moved VCASN between 0.93 and 2.59 V at 2 uA at the phase
+  edges, and the weak generator took up to 20 us to recover, so the hold's
+  balance cascode saw it during injection. The hold now has a line of its
+  own, which moves by at most 50 mV for about 5 us after each phase edge and
+  sits still through the body of each phase (hbridge_block, tt, 2 uA). The
+  sink's own line still starts phase 2 at 1.27 V instead of 1.54 V, which the
+  phase charge figures include.
 - **vddok detector starved.** A stack of three PMOS diodes gave 29 pA and
   OFF rose only at VDD = 0.44 V. Two diodes give about 1 nA and a trip near
   1 V.
-- **IREF's parallel resistance.** The 100 MOhm that the benches put across the
-  IREF source adds about 45 nA, which is +2.1 to 2.4% of the phase charge at
-  2 uA (hbridge_block). It is counted in charge_error_pct and leaves half of
-  the 5% margin.
+- **IREF's parallel resistance.** The 100 MOhm that the first-cut benches put
+  across the IREF source added about 45 nA, +2.1 to 2.4% of the phase charge
+  at 2 uA. The fixture now feeds IREF and IBIAS from cascoded PMOS mirror
+  outputs, and function_corners at 200 uA went from 2.84% to 0.78% at tt.
+  The same resistor had added about 4% to IBIAS, so gm fell by about 2% when
+  it went.
+- **Dip of the core rail in phase 1.** VDD at 0 for 20 us in phase 1 at 1 mA
+  cuts phase 1 to 30.2 nC against a full phase 2, 200 mV on the electrode,
+  while the startup row counted only charge outside the phases. The balance
+  removes it in two frames without a design change: the first frame after
+  the dip is saturated and removes 16.2 nC, and the residual two frames after
+  the dip is 0.10 nC at tt (startup bench, dip_residual row).
 
 Subtractor and comparator
 -------------------------
@@ -81,10 +104,43 @@ Hold
   switch is W 0.42 L 1 (about 0.1%).
 - **Output moved with SNK.** With an L 0.5 cascode the droop reached 2.2% at
   SNK 4.3 V. The cascode is L 1.
-- **First sample from an empty hold capacitor.** At 0.31 uA the diode charges
+- **First sample from an empty hold capacitor.** At 0.31 uA the diode charged
   4 pF by only 0.78 V in tick 1 against a settled 1.0 V, so the first frame
-  after power-up gives too little balance at the smallest currents. Every
-  later frame starts from the previous frame's value. This is open.
+  after power-up gave -96% of its balance at tt and the second still -6.2% at
+  ss, 70 C and 5.5 V. Seven copier units now take IPRE (2 uA from the
+  subtractor while EN is high), and RST puts their gate voltage, the level of
+  about 0.29 uA a unit, on the hold node in tick 0. Tracking in tick 1 then
+  starts near the smallest balance level whatever the previous frame left.
+  The first frame is within 0.011% of a settled one at tt (engine bench,
+  first_frame_error_pct) and within 0.11% at ss, 70 C and 5.5 V (hold_block).
+- **Copier mismatch.** The W 0.42 L 2.8 unit (1.18 um^2) spread the copy ratio
+  by 3.3% rms at 0.78 uA. The unit is W 0.7 L 10 (7 um^2, Vov 0.30 V at
+  0.31 uA), and W/L 0.07 matched better than 0.1 for the same area. The
+  copier's share of the gm spread is 0.8% rms, the copy ratio 1.25 to 1.55%
+  rms at 0.67 to 0.94 uA (engine bench, 30 samples at tt, seed 1).
+- **Step cancellation stopped tracking.** With six times the gate area the raw
+  inj step was 21% at 0.31 uA but 2.5% at 3.9 uA, because the voltage kick
+  saturates with current (33 to 41 mV) while a channel-type compensator grows
+  with V - Vth. xcomp alone left +1.3% and -1.9%. Five xcomp units and an
+  18.6 fF MIM (xccomp) from the hold node to INJB share the cancellation. What
+  remains follows VDDA, through the swing of xccomp, and the cap corner, -2.9%
+  to +3.4% on the schematic (hold_block).
+- **Step follows VCASN.** Raising VCASN from 1.5 to 1.75 V (IREF 2 to 10 uA)
+  adds +1.4 to +2.4% at 0.78 to 1.95 uA, because the array runs in triode at
+  those currents and its released charge follows the drain swing. It is kept
+  as it is and counted in the droop and gm figures.
+- **-16 mV inside the dead zone at ff_hot.** At 70 C and 5.5 V the droop
+  bench's smallest case did not inject and the run was void. The smallest
+  case of the droop and engine benches is -18 mV.
+- **Extraction moved the step by -1.9% at 0.31 uA.** Contacts beside the long
+  gates add 34 fF from bd and 7 fF from INJB onto the hold node. xccomp was
+  cut from 21.4 to 18.6 fF on the extracted netlist, so the schematic reads
+  about 1.5 to 2% high and the extracted hold is the one that is signed off.
+- **Layout script.** The kit's via procedures read the box in internal units,
+  so the script switches units around each call. A stale hold.mag in
+  build/layout broke the GDS output, so the script deletes it first. DRC
+  found metal1 spacing at the PMOS gate via and at a ring connector, and
+  metal3 minimum area in the via2 and via3 stacks.
 
 Budgets of the plan
 -------------------
@@ -141,5 +197,18 @@ Sequencer and benches
   a droop read at single points gave 14% at ff_hot. The droop deck uses Gear
   integration and the measurement averages both currents over 1 us, which
   gives 0.37% at ff_hot. Phase charges are integrals and were not affected.
+- **Larger steps in the idle ticks.** Letting the time step grow to 1 us in the
+  idle ticks ran the decks up to three times faster, but a rejected step then
+  reached back past a clock edge that d_cosim had already taken, and ngspice
+  stopped with a time-reversal error (stim and startup at ss_cold and
+  ff_hot). At 200 ns it still happened once (gm at ff_hot, vcm 0.5 V), and a
+  guard pulse before each edge did not help. Every deck keeps the 100 ns step.
+- **Ripple burst checked as a whole.** The first check took the rail's
+  peak-to-peak over the whole ripple span, so a burst that stopped early
+  passed. The check is now made tick by tick.
+- **bal_en acted within a phase.** inj was combinational on bal_en, so a
+  change in a phase gave a runt injection. bal_en now goes through the same
+  two flops as UP and DN, loaded at the end of ticks 2 and 3, and acts on
+  whole frames only.
 - **A node named ne.** ngspice read ``v(ne)`` in a wrdata list as the
   not-equal operator. The electrode's capacitor node is ncap.
