@@ -60,10 +60,29 @@ xpca VON VC DA DA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=18 as=24 pd=41.8
 xpcb VOP VC DB DB sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 nf=2 ad=18 as=24 pd=41.8 ps=82.4   $ as xpca
 
 * loads, VOP - VON = 2 RL i
-xrla VON NA VSS sky130_fd_pr__res_high_po w=1.41 l=333.13   $ 77 kOhm, wide for matching
-xrlb VOP NB VSS sky130_fd_pr__res_high_po w=1.41 l=333.13   $ as xrla
-xna NA NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=7.2 as=8.4 pd=19.6 ps=28.2   $ load diode, L 4 for matching
-xnb NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 nf=4 ad=7.2 as=8.4 pd=19.6 ps=28.2   $ load diode, as xna
+* 77 kOhm a side in eight straight segments, wide for matching
+xrla1 VON RA1 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ 9.6 kOhm segment, eight make 77 kOhm
+xrla2 RA1 RA2 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla3 RA2 RA3 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla4 RA3 RA4 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla5 RA4 RA5 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla6 RA5 RA6 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla7 RA6 RA7 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrla8 RA7 NA VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb1 VOP RB1 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb2 RB1 RB2 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb3 RB2 RB3 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb4 RB3 RB4 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb5 RB4 RB5 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb6 RB5 RB6 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb7 RB6 RB7 VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+xrlb8 RB7 NB VSS sky130_fd_pr__res_high_po w=1.41 l=40.59   $ as xrla1
+
+* each load diode is two units, placed in common centroid
+xnla1 NA NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ half of the load diode, L 4 for matching
+xnla2 NA NA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ unit of xnla1
+xnlb1 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ unit of xnla1
+xnlb2 NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=2 ad=3.6 as=4.8 pd=9.8 ps=18.4   $ unit of xnla1
 
 * RECTIFIER
 * I0 is rebuilt from the pair's own currents, (IA + IB)/2, so tail-current errors cancel
@@ -85,12 +104,5 @@ xpib XB PR VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16.4 l=4 nf=4 ad=7.38 as=8.6
 xpdb XB XB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=4 ad=7.2 as=8.4 pd=19.6 ps=28.2   $ rectifier diode, as xpda
 xpob IABS XB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 nf=4 ad=7.2 as=8.4 pd=19.6 ps=28.2   $ IABS side B, as xpoa
 xpxb XB EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2   $ switch only, as xpxa
-
-* WIRE ESTIMATES
-cwop VOP VSS 10f   $ wire estimate
-cwon VON VSS 10f   $ wire estimate
-cwabs IABS VSS 20f   $ wire estimate
-cwga GA VSS 10f   $ wire estimate
-cwgb GB VSS 10f   $ wire estimate
 
 .ends subtractor
