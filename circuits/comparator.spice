@@ -14,18 +14,26 @@ xnoff NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 p
 * LEVEL SHIFT WITH BUILT-IN THRESHOLD
 * SP = VOP + Vsg and TP = SP + 1 uA x RT, likewise SN and TN for VON
 xpsp TP ICMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA, as xpref
-xrtp1 TP MP VSS sky130_fd_pr__res_high_po w=0.69 l=97   $ half of 92 kOhm, sets the 14 mV threshold
-xrtp2 MP SP VSS sky130_fd_pr__res_high_po w=0.69 l=97   $ other half, interleaved with xrtn
-xpfp NB VOP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ follower, 128 um2 for offset, own well
+xrtp1 TP MP1 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ quarter of 92 kOhm, sets the 14 mV threshold
+xrtp2 MP1 MP2 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1, interleaved with xrtn
+xrtp3 MP2 MP3 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtp4 MP3 SP VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xpfp1 NB VOP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ half of the follower, 128 um2 for offset, own well
+xpfp2 NB VOP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
 
 xpsn TN ICMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA, as xpref
-xrtn1 TN MN VSS sky130_fd_pr__res_high_po w=0.69 l=97   $ as xrtp1
-xrtn2 MN SN VSS sky130_fd_pr__res_high_po w=0.69 l=97   $ as xrtp2
-xpfn NB VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ follower, as xpfp
+xrtn1 TN MN1 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtn2 MN1 MN2 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtn3 MN2 MN3 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtn4 MN3 SN VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xpfn1 NB VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
+xpfn2 NB VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
 
 * UP: VOP - VON above the threshold
-xn1u XU1 SP CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ 128 um2 pair for offset
-xn2u XU2 TN CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ matched to xn1u
+xn1u1 XU1 SP CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ 128 um2 pair for offset, two units interleaved with xn2u
+xn1u2 XU1 SP CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
+xn2u1 XU2 TN CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
+xn2u2 XU2 TN CU VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
 xntu CU NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA tail
 xp1u XU1 XU1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ mirror load, long so its offset stays small
 xp2u XU2 XU1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ matched to xp1u
@@ -37,8 +45,10 @@ xpiu UP YU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=
 xniu UP YU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2   $ thick oxide, its gate swings to VDDA
 
 * DN: VON - VOP above the threshold
-xn1d XD1 SN CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ as the UP pair
-xn2d XD2 TP CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 nf=2 ad=7.2 as=9.6 pd=17.8 ps=34.4   $ matched to xn1d
+xn1d1 XD1 SN CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
+xn1d2 XD1 SN CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
+xn2d1 XD2 TP CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
+xn2d2 XD2 TP CD VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xn1u1
 xntd CD NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA tail, as xntu
 xp1d XD1 XD1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ mirror load, as xp1u
 xp2d XD2 XD1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ matched to xp1d
@@ -48,11 +58,5 @@ xpyd YD EN VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 p
 xcyd YD VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 0.1 pF, as xcyu
 xpid DN YD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1.2 as=1.2 pd=5.2 ps=5.2   $ thick oxide, its gate swings to VDDA
 xnid DN YD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 pd=3.2 ps=3.2   $ thick oxide, its gate swings to VDDA
-
-* WIRE ESTIMATES
-cwtp TP VSS 10f   $ wire estimate
-cwtn TN VSS 10f   $ wire estimate
-cwyu YU VSS 5f   $ wire estimate
-cwyd YD VSS 5f   $ wire estimate
 
 .ends comparator
