@@ -14,18 +14,18 @@ xnoff NB ENB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.6 as=0.6 p
 * LEVEL SHIFT WITH BUILT-IN THRESHOLD
 * SP = VOP + Vsg and TP = SP + 1 uA x RT, likewise SN and TN for VON
 xpsp TP ICMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA, as xpref
-xrtp1 TP MP1 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ quarter of 92 kOhm, sets the 14 mV threshold
-xrtp2 MP1 MP2 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1, interleaved with xrtn
-xrtp3 MP2 MP3 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
-xrtp4 MP3 SP VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtp1 TP MP1 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ quarter of 92 kOhm, sets the 14 mV threshold
+xrtp2 MP1 MP2 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1, interleaved with xrtn
+xrtp3 MP2 MP3 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
+xrtp4 MP3 SP VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
 xpfp1 NB VOP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ half of the follower, 128 um2 for offset, own well
 xpfp2 NB VOP SP SP sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
 
 xpsn TN ICMP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=4 l=16 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2   $ 1 uA, as xpref
-xrtn1 TN MN1 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
-xrtn2 MN1 MN2 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
-xrtn3 MN2 MN3 VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
-xrtn4 MN3 SN VSS sky130_fd_pr__res_high_po w=0.69 l=48   $ as xrtp1
+xrtn1 TN MN1 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
+xrtn2 MN1 MN2 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
+xrtn3 MN2 MN3 VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
+xrtn4 MN3 SN VSS sky130_fd_pr__res_high_po w=0.69 l=47.3   $ as xrtp1
 xpfn1 NB VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
 xpfn2 NB VON SN SN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 nf=1 ad=4.8 as=4.8 pd=17.2 ps=17.2   $ unit of xpfp1
 

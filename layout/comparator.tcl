@@ -74,7 +74,7 @@ foreach {row kind gap devices} $rows {
         }
     }
 }
-set rtcell [makecell res_high_po_0p69 l 48]
+set rtcell [makecell res_high_po_0p69 l 47.3]
 set capcell [makecell cap_mim_m3_1 w 7 l 7]
 
 load comparator
@@ -217,7 +217,7 @@ foreach {row kind gap devices} $rows {
 # chain starts and ends at the bottom. Neighbours join on m1, segments further apart
 # on m2 over the pads between them.
 set width [expr {0.69 + 1.13}]
-set length 48
+set length 47.3
 set y $rowbottom(3)
 set x0 [expr {$rowright(D) + 2}]
 set ybottom [expr {$y + 1.6475}]
