@@ -1,7 +1,3 @@
-# Subtractor drawn from the kit's device generators. Rows of devices are joined by
-# m2 tracks in the channels between them, m3 risers from each pin to its track, and
-# m3 trunks at the left edge that join the tracks of one net.
-
 # DEVICE CELLS
 # The generators are run before the units change, because they draw wrongly under
 # "units microns".

@@ -19,7 +19,8 @@ rcmp cmp_s cmp 1k
 rcmpb cmpb_s cmpb 1k
 
 * BIAS
-* 1 uA from a cascoded PMOS mirror on VDDA, which the subtractor opens while EN is low
+* 1 uA from a cascoded PMOS mirror, which the subtractor opens while EN is low. The mirror
+* has its own copy of the supply, so that i(vdda) is the block's current alone.
 vddb vddb 0 {vddh}
 ibref pbc 0 1u
 xpb1 pbd pbd vddb vddb sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 nf=1 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -118,7 +119,7 @@ let iboff = ibias_off*1e9
 echo "ibias_off_na = $&iboff"
 
 * START-UP
-* Time from EN to the tail node and VB within 5 mV of their values at the end of tick 0
+* Time from EN until the tail node and VB stay within 5 mV of their values late in tick 0
 alter vdv dc = 0
 alter vvcm dc = 1.75
 tran 20n 12u
