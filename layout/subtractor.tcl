@@ -43,6 +43,7 @@ set rows {
         {xptail 4 4   16 T      PB   VDDA  S}
         {xppx   1 0.5 1  PR     EN   VDDA  S}
         {xppr   4 4   2  PR     PR   VDDA  S}
+        {xpipre 4 4   2  IPRE   PB   VDDA  S}
     }
     D p 3.0 {
         {xpxa   1 0.5 1  XA     EN   VDDA  S}
@@ -142,7 +143,7 @@ set channels {
     0 {}                          {VSS ENB EN NI VB VC NA NB}
     1 {NI IBIAS ICMP PB VB VC PR XA XB} {VSS NA NB CMPB CMP VDDA ELCOM EL}
     2 {VSS NA NB BA BB}           {VDDA EN PB PR}
-    3 {PB VB VC T PR}             {VDDA EN PR XA XB CMP CMPB VSS ELCOM EL}
+    3 {PB VB VC T PR IPRE}        {VDDA EN PR XA XB CMP CMPB VSS ELCOM EL}
     4 {XA IABS XB BA BB}          {GA - SA SB - GB T VSS VON NA VOP NB}
     5 {DA DB T}                   {GA - DA DB VC SA SB - GB T RST RSTB VB VSS VDDA}
     6 {VON VOP DA - GA - T - GB - DB} {GA - BA VSS BB - GB}
@@ -315,7 +316,7 @@ foreach {channel lower upper} $channels {
 }
 
 # TRUNKS
-set nets {VSS VDDA EN ENB RST RSTB CMP CMPB EL ELCOM IBIAS ICMP IABS VOP VON
+set nets {VSS VDDA EN ENB RST RSTB CMP CMPB EL ELCOM IBIAS ICMP IPRE IABS VOP VON
           NI PB VB VC PR NA NB XA XB BA BB GA GB T SA SB DA DB}
 set k 0
 foreach net $nets {
@@ -367,7 +368,7 @@ foreach net $nets {
 }
 
 # PORTS
-set order {EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS ICMP VDDA VSS}
+set order {EL ELCOM RST RSTB CMP CMPB EN ENB IBIAS VOP VON IABS ICMP IPRE VDDA VSS}
 set index 1
 foreach net $order {
     set x $trunk($net)
