@@ -72,17 +72,62 @@ Subtractor and comparator
   dominate would leave too little linear range at the 0.6 CDS attenuation.
   Over corners this partly cancels the resistor corner (+5% at ss_cold,
   -7% at ff_hot in subtractor_block).
-- **Dead zone under mismatch.** In deadzone_block the threshold spread is
-  about 2.8 mV rms at the electrode, against 1.6 mV planned, and 30 samples
-  at tt gave thresholds from 7.0 to 22.0 mV. The input pair's offset divided
-  by the CDS attenuation (gate capacitance against 1 pF) is the likely main
-  part. The whole-circuit deadzone bench, 30 fixed-seed samples at tt with
-  real shifter edges, gives 9.5 to 17.8 mV and 10.5 to 19.5 mV, so both rows
-  are met, the lower one with 0.5 mV to spare. We did not break the spread
-  down by device.
-- **Comparator output glitch in tick 0.** At ff_hot UP and DN pulse for about
-  90 ns while the bias comes up, before cmp rises. The sequencer reads them
-  only at the end of tick 2, so the frame is not affected. It stays open.
+- **Dead zone passed by the draw.** In deadzone_block the first cut spread
+  each threshold by about 2.4 mV rms at the electrode, and the whole-circuit
+  bench at seed 2 read 9.35 to 20.23 mV upper and 8.58 to 21.90 mV lower.
+  A sensitivity run (2 mV in series with each gate or resistor, times the
+  kit's Pelgrom figures of 12 mV um for the PMOS, 8.2 mV um for the NMOS and
+  2.06 % um for res_high_po) gave 2.32 mV rms a threshold, 2.12 of it from
+  the subtractor and 2.04 from the pair alone behind its 0.6 attenuation, and
+  0.94 from the comparator with its bias chain. The pair is now four units a
+  side (800 um^2) behind 3.2 pF CDS caps (attenuation 0.75), the comparator's
+  pairs and followers are W 8 L 8 units and its current sources L 16, and the
+  same breakdown gives 0.94 mV rms (pair 0.79, xppb 0.18, load diodes and
+  followers about 0.15 each, comparator 0.37). deadzone_block with 30 samples
+  at seed 2 spread 0.88 and 1.00 mV rms against 2.40 and 2.58 before.
+- **Cascode in triode.** With its gate on VSS and its well on the tail node, a
+  cascode above the pair needs VON below its threshold and sat in triode, so
+  the Miller charge of the drains still reached the floating gates and the
+  attenuation stayed at 0.63. The cascodes have their own wells and a bias VC
+  of about 0.92 V, and the attenuation is 0.75.
+- **Static ramp read the wrong threshold.** The first-cut bench ramped EL for
+  900 us after one reset, and the floating top plates leaked over that time,
+  so it read 14.0 mV where a frame reads about 12.7 mV. The bench now runs a
+  bisection of single frames, each from its own reset and read 20 us after
+  cmp rises, and the threshold resistor was re-centred on it.
+- **Bench at 240 s a sample.** A 500 ns step limit, KLU and a 10 to 18 mV
+  bracket (with a second pass out to 6 or 22 mV only when all trials fall on
+  one side) bring it to about 18 s a sample at tt.
+- **Comparator decision in 2.9 us.** A larger second-stage PMOS put 128 um^2
+  of gate on the first-stage output. W 4 L 2 gives 1.0 to 1.3 us on the
+  schematic and 1.8 to 2.7 us extracted, 6 mV past each threshold.
+- **Comparator output pulse in tick 0.** Once the tails had an NMOS line of
+  their own, the output sinks rose before the first stage and UP and DN
+  pulsed full swing for about 0.3 us in tick 0. The sinks are now fed from
+  the followers' drains and YU and YD carry 0.1 pF, and UP and DN stay under
+  0.6 mV in tick 0 at all three corners, schematic and extracted.
+- **IBIAS burned while idle.** The first cut shunted IBIAS to VSS with EN low,
+  5.3 of the 13.4 uW at tt. A series switch opens the pin instead, so the
+  mirror that feeds it stops (about 10 nA of leakage is left), and the gate
+  line is held at 0 so nothing floats.
+- **Gate parasitics of the drawn pair.** Routing the floating gates through
+  long trunks put 345 fF on each (50 fF gate to gate) and cut G by 5%. Short
+  links in the gaps of the pair bring it to 122 fF and G to -1.7% of the
+  schematic.
+- **Rectifier zero reading after extraction.** Magic extracts every finger as
+  a device of its own, while the kit sets the threshold shift from each
+  instance's total width. On the extracted netlist IABS at zero difference is
+  1 nA at ss_cold and 227 nA at ff_hot against 80 and 104 nA on the
+  schematic. The first-cut rectifier drawn the same way gives the same, and
+  the gm slope is unchanged. It is kept as it is. At a threshold of 14 mV the
+  227 nA is about 40% of the smallest balance current, which the residual
+  rows at ff_hot include.
+- **Layout scripts.** The generators draw wrongly when ``units microns`` or
+  ``snap internal`` is set before they run. ``save`` writes only the top cell,
+  so a rerun loaded stale instances and the scripts clear the cell first. MIM
+  exits close to the plates broke capm.11 and capm.2b_a, a hard-coded channel
+  height put two nets on one track and shorted GA, GB and SB, and metal1
+  bars narrower than the via pads left notches.
 
 Hold
 ----
@@ -142,6 +187,136 @@ Hold
   found metal1 spacing at the PMOS gate via and at a ring connector, and
   metal3 minimum area in the via2 and via3 stacks.
 
+Mismatch runs
+-------------
+
+``make mismatch`` runs the whole-circuit deadzone bench, with the extracted
+subtractor and comparator, at tt with 200 samples at each of seeds 1 and 2
+(``signoff sim signoff/jalstim.toml deadzone --corner tt --samples 200
+--seed S``) and writes build/mismatch/deadzone.txt. The CI rows keep their 30
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Upper threshold
+     - Lower threshold
+   * - seed 1, 200 samples
+     - 11.06 to 17.06 mV, mean 14.21, 1.08 mV rms
+     - 11.94 to 17.19 mV, mean 14.29, 0.99 mV rms
+   * - seed 2, 200 samples
+     - 11.94 to 16.94 mV, mean 14.11, 0.94 mV rms
+     - 11.56 to 16.81 mV, mean 14.41, 0.95 mV rms
+   * - seed 1, 30 samples
+     - 11.81 to 16.31 mV, mean 13.94, 1.14 mV rms
+     - 11.94 to 16.31 mV, mean 14.35, 0.91 mV rms
+   * - seed 2, 30 samples
+     - 11.94 to 15.69 mV, mean 14.12, 1.02 mV rms
+     - 12.44 to 16.06 mV, mean 14.46, 0.87 mV rms
+
+Every sample of the four runs lies within the specification's 8 to 20 mV,
+and both means lie within 0.5 mV of 14 mV. The engine bench with 30 samples at
+seed 1 (gm_mismatch row) gives a balance gm of 1.88 to 2.10 uA/mV, 3.0% rms
+for the positive and 3.7% rms for the negative slope, of which the copier's
+share is 0.8% rms.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench at the six crossings of
+benches/blocks/blocks.toml, one run at a time on the schematics, and writes
+build/crossings.md. It was run in two parts, ``make crossings
+CROSSING_BENCHES="hbridge_block lsup_block vddok_block"`` and ``make crossings
+CROSSING_BENCHES="subtractor_block deadzone_block hold_block"``, and all 36
+runs completed. The main figures are below (ss_hi: ss, 0 C, 1.98 V and
+5.5 V; ff_lo: ff, 70 C, 1.62 V and 4.5 V; tt_rh and tt_rl: tt with res and cap
+high or low; ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hi
+     - ff_lo
+     - tt_rh
+     - tt_rl
+     - ss_rl
+     - ff_rh
+   * - bridge phase error at 2 uA (%)
+     - 0.99
+     - 0.66
+     - 0.78
+     - 0.78
+     - 0.70
+     - 1.43
+   * - lsup worst delay (ns)
+     - 5.9
+     - 6.9
+     - 6.2
+     - 6.2
+     - 7.8
+     - 6.1
+   * - vddok trip on and off (V)
+     - 1.11, 1.07
+     - 0.92, 0.89
+     - 1.02, 0.97
+     - 1.02, 0.97
+     - 1.09, 0.78
+     - 1.19, 1.17
+   * - subtractor G (nA/mV)
+     - 41.4
+     - 35.7
+     - 38.4
+     - 39.4
+     - 40.5
+     - 34.7
+   * - engine current, active (uA)
+     - 50.4
+     - 48.9
+     - 49.4
+     - 49.4
+     - 48.3
+     - 51.1
+   * - dead-zone threshold (mV)
+     - 13.4
+     - 14.2
+     - 14.0
+     - 13.2
+     - 12.5
+     - 15.3
+   * - comparator decision (us)
+     - 1.18
+     - 1.07
+     - 1.14
+     - 1.08
+     - 0.97
+     - 1.31
+   * - hold droop at 0.31 uA (%)
+     - 2.58
+     - **5.37**
+     - 0.66
+     - 3.77
+     - 4.46
+     - 1.34
+   * - hold first frame at 0.31 uA (%)
+     - 0.034
+     - 0.004
+     - 0.039
+     - 0.002
+     - 0.002
+     - 0.039
+
+One figure misses its budget: the hold's droop at 0.31 uA at ff, 70 C and
+4.5 V (5.37% against 5%), because its step compensation follows VDDA and the
+cap corner is low there. The hold's schematic reads 1.5 to 2% above the
+extracted hold, and the whole circuit with the extracted hold gives 3.36% at
+that crossing (``signoff sim signoff/jalstim.toml droop --corner ff_hot --at
+temp=70 --at vddh=4.5 --at vdd=1.62``). The case is kept as the project row
+droop_low_supply. The res and cap corners leave the bridge, shifters and
+supply monitor unchanged, because they hold no kit resistor or capacitor.
+vddok's largest static current is 31 nA and lsup's 21 nA, both at ff_rh.
+
 Budgets of the plan
 -------------------
 
@@ -153,8 +328,8 @@ here because they explain sizes in the circuits, and none of them is a row.
   pair's 2/gm is about 90% of the degeneration, so G follows the pair's bias
   and temperature.
 - **Offset budget.** The 1.5 mV rms budget left out the CDS attenuation (about
-  0.6 with a 200 um^2 pair on 1 pF), which doubles the pair's share at the
-  electrode.
+  0.6 with a 200 um^2 pair on 1 pF), which doubled the pair's share at the
+  electrode. The second cut's 800 um^2 pair on 3.2 pF has 0.75.
 - **Inj step.** The plan counted only the overlap capacitance of the balance
   array. Its released channel charge is the larger part, and the hold block
   cancels it with a device on INJB.
