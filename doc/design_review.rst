@@ -93,7 +93,99 @@ The figures that the circuits reach are in the README's results table.
        rows judge, so 0.1 pF of wiring on a CDS top plate could move gm below
        1.5 uA/mV unseen.
      - medium
-     - Not built yet. The layouts of the subtractor, comparator and hold must
-       come with a configuration whose top level uses the extracted blocks and
-       runs the gm, ripple, droop and train benches against the same limits.
-     - pending list (layout rows)
+     - The subtractor, comparator and hold are drawn, and signoff/jalstim.toml
+       gives each its layout key, so every whole-circuit bench simulates their
+       extracted netlists against the same limits.
+     - every row of signoff/jalstim.toml
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was then read against the specification with
+its netlists, benches and results, and the first four cases below were shown
+by simulation. Each fix is in the second cut, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The dead zone passed by the draw: deadzone at tt with 30 samples at
+       seed 2 gave 9.35 to 20.23 mV upper and 8.58 to 21.90 mV lower, about
+       2.5 mV rms a threshold.
+     - high
+     - Offsets broken down by device. An 800 um^2 pair a side behind 3.2 pF
+       CDS caps and cascodes, larger comparator pairs, followers and current
+       sources, threshold resistor re-centred. About 1 mV rms a threshold.
+     - deadzone_upper and deadzone_lower rows, make mismatch (200 samples at
+       seeds 1 and 2, recorded in the design notes)
+   * - The dead-zone bench read a static threshold, 900 us after its only
+       reset, while the frame decides within 15 us of its reset.
+     - medium
+     - Each trial is one frame from its own reset, read 20 us after cmp rises,
+       and a bisection of such trials brackets each threshold to 0.125 mV.
+     - deadzone bench, thresholds tests in tests/test_measure.py
+   * - A 1.8 V dip in phase 1 left 20 nC: VDD at 0 for 20 us at 1 mA cut phase
+       1 to 30.3 nC against 50.3 nC in phase 2, while the startup row counted
+       only charge outside the phases.
+     - medium
+     - The balance removes it in two frames, so no circuit change was needed.
+       The startup bench prints the residual two frames after the dip.
+     - project row dip_residual (8 nC, every corner)
+   * - The copier barely charged in the first frame after power-up: -96% at
+       0.31 uA at tt, and -6.2% in the second frame at ss, 70 C and 5.5 V.
+     - medium
+     - A replica of seven copier units on IPRE precharges the hold node in
+       tick 0, so tracking starts near the smallest level in every frame.
+     - project row first_frame_error_pct (5%, every corner, engine bench)
+   * - Copier mismatch was never in a row: 30 samples spread the copy ratio
+       from 44.8 to 53.6 at 0.78 uA.
+     - medium
+     - Copier unit W 0.7 L 10 (7 um^2), its share of the gm spread 0.8% rms.
+     - project row gm_mismatch (1.5 to 2.5 uA/mV, 30 samples at tt, engine
+       bench)
+   * - The droop bench missed its worst case: never at the smallest balance
+       current, and it read the first frame after power-up.
+     - medium
+     - Cases at -18, -20 and -100 mV, each read on a frame after a settled one
+       at the same case.
+     - droop row, droop tests in tests/test_measure.py
+   * - The ripple bench covered only phase 1, so the phase-2 injection with its
+       130 us hold never saw ripple.
+     - medium
+     - Cases at +40 and -40 mV, ripple from tick 0 through the injecting
+       phase, and through both phases in the reference frame. A run is void
+       if any tick misses 40 mVpp.
+     - ripple row at tt and ss_cold
+   * - Power left out bias that the balance path needs: IBIAS was shunted to
+       VSS while idle (5.3 of 13.4 uW) and the VCASN generator drew 1.25 IREF
+       from VDDH (about 62 uW at 10 uA) in no figure.
+     - medium
+     - IBIAS and IREF come from mirror outputs in the fixture and the
+       subtractor opens IBIAS with EN low. The cascode bias lines take IREF/20
+       and IREF/40, and the power bench prints power_bridge_bias_uw.
+     - power row, power bench figures power_bridge_bias_uw and
+       power_vdda_acting_uw
+   * - The 100 MOhm across the bench IREF source added 2.1 to 2.4% of phase
+       charge at 2 uA.
+     - low
+     - IREF from a cascoded PMOS mirror output in the fixture.
+     - function_corners row
+   * - bal_en acted within a phase, since inj was combinational on it.
+     - low
+     - bal_en is registered with the decision and acts on whole frames only.
+     - rtl/sequencer.sv; the sequencer bench of the later work
+   * - The pending list held plan notes, and the README's set-up needed three
+       commands.
+     - low
+     - Plan notes moved to the design notes. make sim and make test build
+       what they use.
+     - signoff/pending, .ci/run on a clean clone
+   * - CI took 33 minutes against the 30 minute aim, before any layout.
+     - medium
+     - Sink as the unit instance with m=100 (one mismatch draw for a sink that
+       both phases share), shorter frames where the measurement allows.
+     - whole .ci/run, timed in the README
