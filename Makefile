@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout sim blocks mismatch crossings unit signoff test clean
+.PHONY: all rtl layout pictures sim blocks mismatch crossings unit signoff test clean
 
 all: rtl
 
@@ -30,6 +30,13 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 layout: $(LAYOUTS)
+
+# The committed pictures of the drawn blocks, made from their GDS.
+pictures: layout
+	@set -e; for gds in $(LAYOUTS); do \
+		cell=$$(basename $$gds .gds); \
+		klayout -zz -rd gds=$$gds -rd png=doc/layout/$$cell.png -r doc/layout/picture.py; \
+	done
 
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.
