@@ -22,7 +22,7 @@ vdv dv_node 0 pwl(0 -0.018 1224.9u -0.018 1225u -0.02 3224.9u -0.02 3225u -0.1)
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) i(v.xdut.vprobe_iabs) i(v.xdut.vprobe_bal)
-tran 100n 5.23m
+tran 100n 5.23m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata droop.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) i(v.xdut.vprobe_iabs) i(v.xdut.vprobe_bal)

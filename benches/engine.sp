@@ -55,13 +55,13 @@ iibias vdda ibias 1u
 ribias vdda ibias 100meg
 
 * CASCODE BIAS
-* IREF/4 into two stacked diodes, as the stimulator makes VCASN, with its sink's cascode gates
-* as the load.
-iivcas vdda vcasn {iref/4}
-rivcas vdda vcasn 100meg
-xdiatop vcasn vcasn nbias 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
-xdiabot nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=8 ad=5.8 as=5.8 pd=51.6 ps=51.6
-cvcasn vcasn 0 2p
+* IREF/40 into the same two stacked diodes as the stimulator's VCASN line, loaded by its wire
+* estimates only, so that the inj edges kick VCASN as hard as on the chip.
+iivcas vdda vcasn {iref/40}
+rivcas vdda vcasn 10g
+xdiatop vcasn vcasn nbias 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiabot nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cvcasn vcasn 0 100f
 
 * SHARED SINK
 * SNK reached through the on resistance of a bridge phase switch.

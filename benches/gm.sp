@@ -21,7 +21,7 @@ vdv dv_node 0 pwl(0 0.05 224.9u 0.05 225u 0.025 1224.9u 0.025 1225u 0.05 2224.9u
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
-tran 100n 9.23m
+tran 100n 9.23m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata gm.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)

@@ -8,6 +8,15 @@
 * time step, and under supply ripple the frame ran at twice its rate.
 .model clock_vectors d_source(input_file="$ROOT/build/rtl/clock.vec")
 aclock [d_clk] clock_vectors
+
+* EDGE GUARD
+* With 1 us steps, ngspice rejected steps that ended on a clock edge after
+* d_cosim had already taken the edge, and the Icarus shim stopped on a time
+* reversal. Breakpoints 20 ns ahead of every edge keep the step that reaches an
+* edge a few ns long, so the decks can let the step grow to 1 us in the idle
+* ticks.
+vguard guard 0 pulse(0 1 4.98u 1n 1n 1n 5u)
+rguard guard 0 1k
 vrstn rstn 0 pwl(0 {vdd} 1u {vdd} 1.002u 0 {trst} 0 {trst+2n} {vdd})
 
 * SEQUENCER

@@ -1,4 +1,4 @@
-.subckt hbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VSS
+.subckt hbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VDDA VSS
 
 * REFERENCE INPUT
 * One unit cell of the mirror. The cascode is weak on purpose, so that VCASS (two thresholds) leaves
@@ -11,16 +11,17 @@ xmirin XIN IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=2 ad=1.45 as=1.
 * inversion, so each stays close to two thresholds over the whole IREF range. VCASS biases the
 * sink, whose cascodes kick it by more than a volt when the phase switches open and close.
 * VCASN goes to the hold block's balance cascode alone, and a mirror of its own keeps the kicks
-* of VCASS off it. Both run in every tick, because the hold needs VCASN from tick 0 to the end
-* of phase 2.
+* of VCASS off it. VCASN biases only the balance path, so its mirror draws from VDDA and counts
+* in the engine's power. Both run in every tick, because the hold needs VCASN from tick 0 to
+* the end of phase 2.
 xmircp PCOPY IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; about a twentieth of the unit, for the cascode bias
 xpcopy PCOPY PCOPY VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; diode for xpbias, long so that 0.1 to 0.5 uA needs little width
 xpbias VCASS PCOPY VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xpcopy, IREF/20 into the sink's diodes
 xdiatop VCASS VCASS NBIAS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32   ; same current density as a W 40 diode at IREF/4
 xdiabot NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=10.32 ps=10.32   ; as xdiatop
 xmircb PBALC IREF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half of xmircp, the hold's line has no kicks to recover from
-xpbalc PBALC PBALC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xpcopy
-xpbal VCASN PBALC VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xpbalc, IREF/40 into the hold's diodes
+xpbalc PBALC PBALC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xpcopy
+xpbal VCASN PBALC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as xpbalc, IREF/40 into the hold's diodes
 xdbaltop VCASN VCASN NBAL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half of xdiatop at half its current, so both lines sit at one voltage
 xdbalbot NBAL NBAL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; as xdbaltop
 cvcasn VCASN VSS 50f ; wire estimate to the hold block

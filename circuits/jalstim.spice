@@ -17,7 +17,7 @@ xls_ph2  PH2_IN  P2   P2B   OFF VDD VDDH VSS lsup
 xls_keep KEEP_IN KEEP KEEPB OFF VDD VDDH VSS lsup
 
 * STIMULATOR
-xbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VSS hbridge
+xbridge EL ELCOM SNK IREF VCASN P1 P1B P2 P2B KEEP KEEPB VCM VDDH VDDA VSS hbridge
 
 * BALANCE ENGINE
 * The two 0 V sources are current probes for the droop reference and the

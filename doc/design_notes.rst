@@ -32,10 +32,23 @@ Stimulator and level shifters
   the sink's cascodes moved VCASN between 0.93 and 2.59 V at 2 uA at the phase
   edges, and the weak generator took up to 20 us to recover, so the hold's
   balance cascode saw it during injection. The hold now has a line of its
-  own, which moves by at most 50 mV for about 5 us after each phase edge and
-  sits still through the body of each phase (hbridge_block, tt, 2 uA). The
-  sink's own line still starts phase 2 at 1.27 V instead of 1.54 V, which the
-  phase charge figures include.
+  own. In hbridge_block, where VCASN carries only a 0.3 pF gate load, it
+  sits within 0.1 mV through the body of each phase and swings 150 mV (tt)
+  to 264 mV (ff_hot) just after the phases end, back within 2 mV by the next
+  phase. The sink's own line still starts phase 2 at 1.27 V instead of
+  1.54 V, which the phase charge figures include.
+- **inj edges kick VCASN.** With the hold's balance cascode switched by inj
+  as the load, a scratch run of the engine bench at 2 uA showed each inj
+  closing kick VCASN by +0.99 V and each opening by -0.60 V, back within
+  5 mV after 1.3 us and 8.9 us. The engine bench first made VCASN from IREF/4
+  into wide diodes, about ten times stiffer than the chip's IREF/40 line, and
+  read gm 0.3% (10 uA) and 0.9% (2 uA) lower than with the real line. The
+  engine bench now uses the IREF/40 line. The whole-circuit benches always
+  had the real line and load.
+- **The hold's line counted as bridge bias.** VCASN biases only the balance
+  path, but its mirror drew from VDDH, so power_bridge_bias_uw carried it
+  and power_uw did not (about 2.2 uW at 10 uA). Its mirror now draws from
+  VDDA and counts in power_uw.
 - **vddok detector starved.** A stack of three PMOS diodes gave 29 pA and
   OFF rose only at VDD = 0.44 V. Two diodes give about 1 nA and a trip near
   1 V.

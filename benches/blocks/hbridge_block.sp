@@ -23,7 +23,7 @@ rreflo vddh irefa 10g
 xshkeepa keep keepa keepba off vdd vddh 0 lsup
 xshph1a ph1 p1a p1ba off vdd vddh 0 lsup
 xshph2a ph2 p2a p2ba off vdd vddh 0 lsup
-xduta ela elcoma snka irefa vcasna p1a p1ba p2a p2ba keepa keepba vcma vddh 0 hbridge
+xduta ela elcoma snka irefa vcasna p1a p1ba p2a p2ba keepa keepba vcma vddh vddh 0 hbridge
 cholda vcasna 0 0.3p ; gate of the hold block's balance cascode, 200 um^2 in saturation
 vcmsa vcmsrca 0 {vcm}
 rvcma vcmsrca vcma 1k
@@ -38,7 +38,7 @@ rrefhi vddh irefb 10g
 xshkeepb keep keepb keepbb off vdd vddh 0 lsup
 xshph1b ph1 p1b p1bb off vdd vddh 0 lsup
 xshph2b ph2 p2b p2bb off vdd vddh 0 lsup
-xdutb elb elcomb snkb irefb vcasnb p1b p1bb p2b p2bb keepb keepbb vcmb vddh 0 hbridge
+xdutb elb elcomb snkb irefb vcasnb p1b p1bb p2b p2bb keepb keepbb vcmb vddh vddh 0 hbridge
 choldb vcasnb 0 0.3p ; as cholda
 vcmsb vcmsrcb 0 {vcm}
 rvcmb vcmsrcb vcmb 1k
@@ -53,11 +53,11 @@ vsnk snksrc 0 pwl(0 0 200u {vddh})
 irefcl vddh irefc dc 2u
 rrefcl vddh irefc 10g
 vamc snksrc snkc 0
-xdutc elc elcomc snkc irefc vcasnc 0 vddh 0 vddh 0 vddh vcmc vddh 0 hbridge
+xdutc elc elcomc snkc irefc vcasnc 0 vddh 0 vddh 0 vddh vcmc vddh vddh 0 hbridge
 irefch vddh irefd dc 10u
 rrefch vddh irefd 10g
 vamd snksrc snkd 0
-xdutd eld elcomd snkd irefd vcasnd 0 vddh 0 vddh 0 vddh vcmd vddh 0 hbridge
+xdutd eld elcomd snkd irefd vcasnd 0 vddh 0 vddh 0 vddh vcmd vddh vddh 0 hbridge
 rvcmc vcmc 0 1k
 rvcmd vcmd 0 1k
 rleakc elc 0 1g
