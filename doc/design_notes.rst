@@ -362,7 +362,7 @@ Sequencer and benches
   difference during the idle ticks before it.
 - **Time reversal in the Icarus shim.** With a 1 us print step ngspice rolled
   back a rejected step past a digital event and the run stopped with an
-  error. The benches keep a 100 ns step.
+  error. See the entry on larger steps below for the fix.
 - **Frames at twice their rate under ripple.** With the bench clock passed
   through a kit buffer and an adc_bridge into d_cosim, the frame counter ran
   at twice its rate while the 20 MHz ripple was on, and the ripple bench read
@@ -377,9 +377,9 @@ Sequencer and benches
   than 1 us.
 - **Ripple frames at two currents.** The ripple deck first stepped IREF a
   frame late, so its second group compared a 200 uA frame with 1 mA frames
-  and read a shift of 91%. The deck steps IREF before frame 4, and the
-  measurement now refuses a group whose frames carry different stimulation
-  charge on their non-injecting phase.
+  and read a shift of 91%. The measurement now refuses a group whose frames
+  carry different stimulation charge on their non-injecting phase, and each
+  current has a run of its own.
 - **Probe currents ring.** Under the trapezoidal rule the balance and IABS
   probe currents alternated by up to 30% from one time step to the next, and
   a droop read at single points gave 14% at ff_hot. The droop deck uses Gear
@@ -389,8 +389,24 @@ Sequencer and benches
   idle ticks ran the decks up to three times faster, but a rejected step then
   reached back past a clock edge that d_cosim had already taken, and ngspice
   stopped with a time-reversal error (stim and startup at ss_cold and
-  ff_hot). At 200 ns it still happened once (gm at ff_hot, vcm 0.5 V), and a
-  guard pulse before each edge did not help. Every deck keeps the 100 ns step.
+  ff_hot, for example from 30 us back to 29.74 us). At 200 ns it still
+  happened once (gm at ff_hot, vcm 0.5 V), and a first guard pulse before
+  each edge did not help, so the second cut kept a 100 ns step everywhere.
+- **Ripple bench over its time-out.** With the extracted subtractor,
+  comparator and hold (more than twice the schematic's devices, since Magic
+  extracts every finger) both ripple runs were still going when signoff ended
+  them at 30 minutes, and the spec check failed. A pulse source in the
+  sequencer include now puts breakpoints 20 ns ahead of every clock edge, so
+  the step that reaches an edge is a few ns long and is not rejected after
+  d_cosim has taken the edge. The decks let the step grow to 1 us again, and
+  every whole-circuit bench runs on KLU. The 20 MHz edges still held the
+  ripple deck at about 25 minutes, so jalstim/ripple.py now runs its 200 uA
+  and 1 mA groups as two ngspice runs side by side, 11 minutes each at tt
+  with 0.0428% against 0.0428% from the single deck. stim at ss_cold and ff_hot, which
+  stopped with 1 us steps alone, ran through with figures within 0.0004
+  points of the 100 ns runs, and gm at ff_hot and vcm 0.5 V moved by at most
+  0.001 uA/mV. The non-ripple benches of a whole signoff run took 74 CPU
+  minutes against 127 before.
 - **Ripple burst checked as a whole.** The first check took the rail's
   peak-to-peak over the whole ripple span, so a burst that stopped early
   passed. The check is now made tick by tick.

@@ -187,5 +187,73 @@ by simulation. Each fix is in the second cut, and no limit was eased.
    * - CI took 33 minutes against the 30 minute aim, before any layout.
      - medium
      - Sink as the unit instance with m=100 (one mismatch draw for a sink that
-       both phases share), shorter frames where the measurement allows.
+       both phases share), and the longest benches first in the lock. The
+       extracted blocks then pushed the ripple bench past its time-out, which
+       the review of the second cut below takes up.
      - whole .ci/run, timed in the README
+
+Review of the second cut
+------------------------
+
+The second cut changed the architecture (front-end cascodes and IPRE, the
+hold's precharge replica, two cascode bias lines in the bridge, bal_en
+registered), so it was reviewed again against the specification and the plan,
+with the netlists, benches and the results of a whole signoff run of that
+commit. The reviewer ran block benches at single corners and scratch decks
+to show each case. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ripple row could not be judged: on the extracted blocks both ripple
+       runs were still going when their 30 minute time-out ended them, so the
+       spec check failed and took 30 minutes on its own.
+     - high
+     - Breakpoints 20 ns ahead of every clock edge, so that a step that
+       reaches an edge stays short and is not rejected after d_cosim has
+       taken it. The decks then let the step grow to 1 us in the idle ticks,
+       every whole-circuit bench runs on KLU, and the ripple bench runs its
+       two stimulation currents as two ngspice runs side by side.
+     - ripple row, whole .ci/run timed in the README
+   * - The hold block's own row copy_error_small (3%) is missed on the
+       extracted hold at the crossing ff, 70 C, VDDA 4.5 V: 3.56% at 0.31 uA,
+       because the step compensation is driven by INJB, whose swing is VDDA.
+     - medium
+     - Not mended yet. The block figure is listed in signoff/pending. The
+       whole circuit at that crossing is held by the project row
+       droop_low_supply (3.36% of 5%).
+     - signoff/pending, droop_low_supply row
+   * - power_uw left out the VCASN line, which biases only the balance path
+       but drew from VDDH and so counted as bridge bias (about 2.2 uW at
+       10 uA).
+     - low
+     - The VCASN mirror draws from VDDA, so power_uw counts it.
+     - power row, power_bridge_bias_uw
+   * - The design notes said that VCASN moves by at most 50 mV after the phase
+       edges, but hbridge_block showed 150 mV (tt) to 264 mV (ff_hot), and
+       with the hold's cascode as the load each inj edge kicks it by +0.99 and
+       -0.60 V at 2 uA. The engine bench made VCASN about ten times stiffer
+       than the chip's IREF/40 line, which read gm 0.3 to 0.9% high.
+     - low
+     - Notes corrected. The engine bench uses the IREF/40 line. hbridge_block
+       still loads VCASN with a bare 0.3 pF, and its swing figure is only a
+       bridge figure, because the whole-circuit benches carry the real load.
+     - engine bench (gm_mismatch, first_frame_error_pct)
+   * - The README's results still described the first cut.
+     - low
+     - Results table rewritten from the whole CI run of the final commit.
+     - README
+
+Points that the reviewer checked and found sound: the VCASN line holds
+within 0.1 mV through the body of each phase (hbridge_block at ff_hot), the
+sink's ratio error at SNK 1.1 V is 0.034% (ff_hot), 1 mA rather than 200 uA
+is the droop's worst stimulation current (hold_block swept over SNK and
+VCASN), the passive crossings leave the extracted hold at 1.34 and 2.11%
+droop (tt and ss with res and cap low), the first-frame error is 0.02 to
+0.19% over the corners, and bal_en registered at tick 2 leaves every
+bal_en-low frame whole.

@@ -203,19 +203,21 @@ def check_ripple_group(table, group, least_mvpp, most_quiet_mvpp):
             raise WaveformError(f"{where}: {most:.1f} mVpp on a quiet rail")
 
 
-def ripple_shifts_pct(table, least_mvpp=40.0, most_quiet_mvpp=10.0):
+def ripple_shifts_pct(table, labels=("200u", "1m"), least_mvpp=40.0, most_quiet_mvpp=10.0):
     """Change of the balance charge with ripple on, for each current and sign.
 
-    For each current the record holds six frames: bal_en low at +40 mV, bal_en
-    high at +40 and -40 mV, all without ripple, then the same three with ripple
-    on, from tick 0 through the injecting phase and through both phases in the
-    bal_en low frame. The balance charge is that of the injecting phase less
-    the same phase of the bal_en low frame under the same rail. A frame whose ripple, sign or
+    The record holds one group of six frames for each stimulation current in
+    labels: bal_en low at +40 mV, bal_en high at +40 and -40 mV, all without
+    ripple, then the same three with ripple on, from tick 0 through the
+    injecting phase and through both phases in the bal_en low frame. The
+    balance charge is that of the injecting phase less the same phase of the
+    bal_en low frame under the same rail. A frame whose ripple, sign or
     injection differs from that plan voids the run."""
     size = len(RIPPLE_GROUP)
-    found = need_frames(frames(table), 2 * size)
+    found = need_frames(frames(table), len(labels) * size)
     shifts = {}
-    for label, group in (("200u", found[:size]), ("1m", found[size:2 * size])):
+    for index, label in enumerate(labels):
+        group = found[index * size:(index + 1) * size]
         check_ripple_group(table, group, least_mvpp, most_quiet_mvpp)
         check_same_current(group)
         quiet_reference, quiet_plus, quiet_minus, noisy_reference, noisy_plus, noisy_minus = group

@@ -34,12 +34,6 @@ def gm(table):
     return figures
 
 
-def ripple(table):
-    shifts = measure.ripple_shifts_pct(table)
-    return [("shift_pct", max(shifts.values()))] + [
-        (f"shift_{label}_pct", value) for label, value in shifts.items()]
-
-
 def droop(table):
     droops = measure.droop_figures(table)
     figures = [("droop_pct", max(droops.values()))]
@@ -77,7 +71,7 @@ def deadzone(table):
 
 
 BENCHES = {function.__name__: function
-           for function in (train, stim, gm, ripple, droop, power, startup, deadzone)}
+           for function in (train, stim, gm, droop, power, startup, deadzone)}
 
 
 def main(argv):

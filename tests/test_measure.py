@@ -253,6 +253,16 @@ def test_ripple_needs_twelve_frames():
         measure.ripple_shift_pct(table)
 
 
+@pytest.mark.parametrize("plus,minus", [(72e-6, 80e-6), (80e-6, 72e-6)])
+def test_ripple_one_group_known_answer(plus, minus):
+    frames = ripple_frames(balance(noisy_plus=plus, noisy_minus=minus), 1e-3)
+    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, frames=6)})
+    shifts = measure.ripple_shifts_pct(table, labels=("1m",))
+    assert set(shifts) == {"pos_1m", "neg_1m"}
+    assert max(shifts.values()) == pytest.approx(10.0, abs=0.1)
+    assert min(shifts.values()) == pytest.approx(0.0, abs=0.05)
+
+
 # DROOP
 
 def droop_pair(difference, iabs, balance_end, settle_end=None):
