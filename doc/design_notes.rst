@@ -26,8 +26,9 @@ Stimulator and level shifters
 - **Bias that no figure counted.** The IREF/4 generator drew 1.25 IREF from
   VDDH in every tick, about 62 uW at 10 uA. The sink's line now takes IREF/20
   and the hold's line IREF/40, each through its own PMOS mirror into diodes
-  scaled to the same current density, and power_bridge_bias_uw reads 6.7 uW
-  at 10 uA (power bench, tt). VCASN is 1.54 and 1.72 V at 2 and 10 uA.
+  scaled to the same current density, and power_bridge_bias_uw read 6.7 uW
+  at 10 uA (power bench, tt), 4.5 uW once the hold's line moved to VDDA (see
+  below). VCASN is 1.54 and 1.72 V at 2 and 10 uA.
 - **Sink kicks on the cascode bias.** With one line for the sink and the hold,
   the sink's cascodes moved VCASN between 0.93 and 2.59 V at 2 uA at the phase
   edges, and the weak generator took up to 20 us to recover, so the hold's
@@ -230,9 +231,10 @@ samples.
 
 Every sample of the four runs lies within the specification's 8 to 20 mV,
 and both means lie within 0.5 mV of 14 mV. The engine bench with 30 samples at
-seed 1 (gm_mismatch row) gives a balance gm of 1.88 to 2.10 uA/mV, 3.0% rms
+seed 1 (gm_mismatch row) gave a balance gm of 1.88 to 2.10 uA/mV, 3.0% rms
 for the positive and 3.7% rms for the negative slope, of which the copier's
-share is 0.8% rms.
+share is 0.8% rms. With the engine bench's VCASN from the IREF/40 line, the
+whole CI run of the final commit gives 1.87 to 2.05 uA/mV.
 
 Corner crossings
 ----------------
@@ -323,10 +325,13 @@ high or low; ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
 One figure misses its budget: the hold's droop at 0.31 uA at ff, 70 C and
 4.5 V (5.37% against 5%), because its step compensation follows VDDA and the
 cap corner is low there. The hold's schematic reads 1.5 to 2% above the
-extracted hold, and the whole circuit with the extracted hold gives 3.36% at
+extracted hold, and the whole circuit with the extracted hold gave 3.36% at
 that crossing (``signoff sim signoff/jalstim.toml droop --corner ff_hot --at
-temp=70 --at vddh=4.5 --at vdd=1.62``). The case is kept as the project row
-droop_low_supply. The res and cap corners leave the bridge, shifters and
+temp=70 --at vddh=4.5 --at vdd=1.62``), and 3.48% in the whole CI run of the
+final commit. The case is kept as the project row droop_low_supply. The
+extracted hold alone misses the hold configuration's own 3% budget there
+(3.56% at 0.31 uA, ``signoff sim signoff/hold.toml hold_block --corner ff_hot
+--at vddh=4.5``), which stands in signoff/pending. The res and cap corners leave the bridge, shifters and
 supply monitor unchanged, because they hold no kit resistor or capacitor.
 vddok's largest static current is 31 nA and lsup's 21 nA, both at ff_rh.
 

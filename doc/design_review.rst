@@ -226,7 +226,7 @@ to show each case. No limit was eased.
      - medium
      - Not mended yet. The block figure is listed in signoff/pending. The
        whole circuit at that crossing is held by the project row
-       droop_low_supply (3.36% of 5%).
+       droop_low_supply (3.48% of 5%).
      - signoff/pending, droop_low_supply row
    * - power_uw left out the VCASN line, which biases only the balance path
        but drew from VDDH and so counted as bridge bias (about 2.2 uW at

@@ -64,7 +64,99 @@ ELCOM to VCM from tick 16.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `.ci/run` in a clean clone of commit
+c60b9a9 with an empty HOME (21 minutes 20 seconds on 8 cores, exit 0). The
+whole-circuit benches simulate the subtractor, comparator and hold as
+extracted from their layouts (capacitance only). The bridge, the level
+shifters, the supply monitor and the bench's kit buffers are not drawn and
+run from their schematics, which is why signoff marks the rows "met on the
+schematic". Each figure is the worst over the cases of its row at that
+corner, and signoff/jalstim.toml gives the benches. The signoff run ended in
+SIGNOFF OPEN, with only the rows of signoff/pending open.
+
+| Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| residual (6 cycles, 200 uA and 1 mA, +-100 mV) | 0.999 nC | 0.872 nC | 1.37 nC | at most 8 nC |
+| residual_stretch (same runs) | 0.999 nC | 0.872 nC | 1.37 nC | at most 4 nC (stretch) |
+| function_typical (1 mA, +100 mV) | 0.921 nC | | | at most 8 nC |
+| function_corners (phase charge error, 200 uA and 1 mA) | 0.779 % | 0.699 % | 1.46 % | at most 5 % |
+| balance_gm (vcm 0.5, 1.75 and 3 V) | 1.88 to 1.92 | 1.95 to 1.98 | 1.77 to 1.78 | 1.5 to 2.5 uA/mV |
+| deadzone_upper, 30 samples | 12.1 to 15.4 mV | | | 8 to 20 mV |
+| deadzone_lower, 30 samples | 12.7 to 15.9 mV | | | 8 to 20 mV |
+| ripple (200 uA and 1 mA, +-40 mV) | 0.0428 % | 0.0927 % | | at most 10 % |
+| droop (70 C, 5.5 V) | 0.570 % | 1.32 % | 1.95 % | at most 5 % |
+| power | 10.0 uW | | | at most 16 uW |
+| model_agreement | not built | | | at most 0.5 nC |
+| startup (project row) | 0.0633 nC | 0.0548 nC | 0.0722 nC | at most 1 nC |
+| dip_residual (project row) | 0.226 nC | 0.237 nC | 0.330 nC | at most 8 nC |
+| droop_low_supply (project row, 70 C, 1.62 V, 4.5 V) | | | 3.48 % | at most 5 % |
+| first_frame_error_pct (project row) | 0.0388 % | 0.188 % | 0.0215 % | at most 5 % |
+| gm_mismatch (project row, 30 samples) | 1.87 to 2.05 | | | 1.5 to 2.5 uA/mV |
+
+The drawn blocks pass their own configurations in the same run, each with
+zero DRC errors, an LVS match and its own row at the three corners:
+
+| Block | Area | Wiring | Own row | Worst |
+|---|---|---|---|---|
+| subtractor | 46,861 um^2 | 2,561 fF | transconductance, 30 to 50 nA/mV | 36.4 nA/mV (ff_hot) |
+| comparator | 22,172 um^2 | 938 fF | decision_time, at most 5 us | 2.47 us (ff_hot) |
+| hold | 20,208 um^2 | 659 fF | copy_error_small, at most 3 % | 1.45 % (ss_cold) |
+
+Both planted faults were caught: keeper_gates_swapped (the keeper's gates
+swapped in the bridge) by function_corners, and dd_via_missing (a missing via
+in the hold's layout script) by the hold's LVS.
+
+The power figures count these supply currents:
+
+- power_uw is the balance path: VDDA (subtractor, comparator, hold, the hold's
+  VCASN line, the five engine level shifters and the IBIAS mirror output that
+  feeds the subtractor) plus the IP's own VDD, averaged over a frame with the
+  balance acting and over an idle frame, the larger of the two. 10.0 uW is
+  within the 16 uW limit but above the 8 uW that the design aimed at, since
+  the VCASN line (about 2.2 uW at IREF 10 uA) now counts here.
+- power_bridge_bias_uw (4.53 uW at IREF 10 uA) is VDDH less the electrode
+  current inside the phase windows: the sink's VCASS line, the three bridge
+  shifters, the switch gate charge and vddok.
+- Neither counts the bench's reference branches or the controller's kit
+  buffers.
+
+Notes on the figures:
+
+- The ripple shift is small because no analog node sits on VDD. Only the
+  shifter inputs and the comparator's output inverters see the 50 mVpp.
+- The hold block's own 3% budget is missed at the crossing ff, 70 C, 4.5 V
+  (3.56%). The whole circuit there stays at 3.48% of 5%, and the block figure
+  stands in signoff/pending.
+- The mismatch runs of `make mismatch` (200 samples at two seeds) and the
+  corner crossings of `make crossings` are recorded in doc/design_notes.rst.
+
+What is not met or not built yet is listed, with its best figure or its
+reason, in `signoff/pending`.
+
+### Where the CI time goes
+
+The run took 21 minutes 20 seconds of wall time and 145 CPU minutes (user
+and system time of `.ci/run`). The jalstim spec check took 18.8 minutes of
+that, and the configurations of the drawn blocks under a minute each. The sums
+of the ngspice run times under that load, per bench:
+
+| Bench | Runs | Minutes (sum) | Longest run |
+|---|---|---|---|
+| ripple | 4 (two currents at tt and ss_cold) | 68.4 | 17.4 |
+| gm | 9 | 37.3 | 4.5 |
+| train | 12 | 28.6 | 2.6 |
+| deadzone | 30 | 11.5 | 0.7 |
+| droop | 4 | 9.1 | 2.3 |
+| engine | 33 | 9.0 | 0.3 |
+| startup | 3 | 3.0 | 1.0 |
+| stim | 6 | 1.2 | 0.2 |
+| power | 1 | 1.0 | 1.0 |
+
+These sums exceed the CPU time because up to ten runs shared the eight
+cores. The ripple bench sets the wall time: its 20 MHz edges need about
+16 time steps a period, and signoff starts it first. Elsewhere the decks let
+the time step grow to 1 us in the idle ticks behind breakpoints 20 ns ahead
+of each clock edge (see doc/design_notes.rst).
 
 ## Using it
 
