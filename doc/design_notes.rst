@@ -407,10 +407,12 @@ Sequencer and benches
   every whole-circuit bench runs on KLU. The 20 MHz edges still held the
   ripple deck at about 25 minutes, so jalstim/ripple.py now runs its 200 uA
   and 1 mA groups as two ngspice runs side by side, 11 minutes each at tt
-  with 0.0428% against 0.0428% from the single deck. stim at ss_cold and ff_hot, which
+  with 0.0428% against 0.0428% from the single deck (``signoff sim
+  signoff/jalstim.toml ripple --corner tt``). stim at ss_cold and ff_hot, which
   stopped with 1 us steps alone, ran through with figures within 0.0004
-  points of the 100 ns runs, and gm at ff_hot and vcm 0.5 V moved by at most
-  0.001 uA/mV. The non-ripple benches of a whole signoff run took 74 CPU
+  points of the 100 ns runs (``signoff sim signoff/jalstim.toml stim
+  --corner ss_cold``, and ff_hot), and gm at ff_hot and vcm 0.5 V moved by at
+  most 0.001 uA/mV. The non-ripple benches of a whole signoff run took 74 CPU
   minutes against 127 before.
 - **Ripple burst checked as a whole.** The first check took the rail's
   peak-to-peak over the whole ripple span, so a burst that stopped early

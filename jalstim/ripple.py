@@ -16,8 +16,7 @@ GROUPS = (("200u", 2e-6), ("1m", 10e-6))
 MINUTES = 28
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|Unable to open input file", re.M)
+FAILED = re.compile(r"^\s*(error|fatal)\b\s*[^=\s]|timestep too small|aborted|unable to open", re.I)
 START_UP = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 
@@ -68,7 +67,7 @@ def finish(process, log, folder):
         log.close()
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
-    found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+    found = [line.strip() for line in text.splitlines() if FAILED.search(line)]
     if code != 0 or found:
         raise WaveformError(f"{folder}: ngspice exit code {code}; {'; '.join(found[:2])}")
 

@@ -15,6 +15,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 
 
+def run_post(bench, folder, **extra):
+    """jalstim.post on FOLDER/BENCH.dat, as signoff calls it after a deck."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT, **extra)
+    return subprocess.run([sys.executable, "-m", "jalstim.post", bench], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    return dict(line.split(" = ") for line in result.stdout.splitlines())
+
+
 def plain(difference, current=1e-3, **keys):
     frame = {"difference": difference, "current1": current, "current2": current}
     frame.update(keys)
@@ -354,11 +366,7 @@ def test_droop_without_probe_fails():
 
 def test_post_prints_each_droop_case(tmp_path):
     write(droop_record([(-0.018, 0.6e-6, 29.4e-6), (-0.1, 3.7e-6, 185e-6)]), tmp_path / "droop.dat")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "droop"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(run_post("droop", tmp_path))
     assert float(figures["droop_pct"]) == pytest.approx(2.0, abs=0.01)
     assert float(figures["droop_n18mv_pct"]) == pytest.approx(2.0, abs=0.01)
     assert float(figures["droop_n100mv_pct"]) == pytest.approx(0.0, abs=0.01)
@@ -366,9 +374,7 @@ def test_post_prints_each_droop_case(tmp_path):
 
 def test_post_droop_fails_on_garbled_table(tmp_path):
     (tmp_path / "droop.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "droop"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+    result = run_post("droop", tmp_path)
     assert result.returncode != 0
     assert "droop_pct" not in result.stdout
 
@@ -428,11 +434,7 @@ def power_table(acting, idle):
 @pytest.mark.parametrize("acting,idle", [(2e-6, 1e-6), (1e-6, 2e-6)])
 def test_post_power_takes_worse_frame(tmp_path, acting, idle):
     write(power_table(acting, idle), tmp_path / "power.dat")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "power"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(run_post("power", tmp_path))
     assert float(figures["power_uw"]) == pytest.approx(10.0, rel=1e-2)
     assert float(figures["power_bridge_bias_uw"]) == pytest.approx(2.5, rel=1e-2)
 
@@ -588,11 +590,7 @@ def write_trials(table, path):
 
 def test_post_prints_thresholds(tmp_path):
     write_trials(trial_table(0.0152, 0.0121), tmp_path / "deadzone.dat")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "deadzone"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    figures = figures_of(run_post("deadzone", tmp_path))
     assert float(figures["upper_mv"]) == pytest.approx(15.2, abs=0.07)
     assert float(figures["lower_mv"]) == pytest.approx(12.1, abs=0.07)
 
@@ -600,9 +598,7 @@ def test_post_prints_thresholds(tmp_path):
 def test_post_fails_on_a_short_trial_table(tmp_path):
     table = trial_table(0.0152, 0.0121)
     write_trials({name: values[:4] for name, values in table.items()}, tmp_path / "deadzone.dat")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "deadzone"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+    result = run_post("deadzone", tmp_path)
     assert result.returncode != 0
     assert "upper_mv" not in result.stdout
 
@@ -670,10 +666,7 @@ def test_spread_command_prints_rows(tmp_path):
 
 def test_post_prints_figures(tmp_path):
     write(record([plain(0.0, current=0.95e-3)]), tmp_path / "stim.dat")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_ISTIM="1e-3",
-                       PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+    result = run_post("stim", tmp_path, SIGNOFF_ISTIM="1e-3")
     assert result.returncode == 0, result.stderr
     name, value = result.stdout.split("=")
     assert name.strip() == "charge_error_pct"
@@ -682,10 +675,7 @@ def test_post_prints_figures(tmp_path):
 
 def test_post_fails_on_garbled_table(tmp_path):
     (tmp_path / "stim.dat").write_text(open(os.path.join(CASES, "garbled.dat")).read())
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_ISTIM="1e-3",
-                       PYTHONPATH=ROOT)
-    result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
-                            capture_output=True, text=True, cwd=ROOT)
+    result = run_post("stim", tmp_path, SIGNOFF_ISTIM="1e-3")
     assert result.returncode != 0
     assert "charge_error_pct" not in result.stdout
 
