@@ -56,7 +56,7 @@ ribias vdda ibias 100meg
 
 * CASCODE BIAS
 * IREF/40 into the same two stacked diodes as the stimulator's VCASN line, loaded by its wire
-* estimates only, so that the inj edges kick VCASN as hard as on the chip.
+* estimates only, so that the inj edges kick VCASN about as hard as on the chip.
 iivcas vdda vcasn {iref/40}
 rivcas vdda vcasn 10g
 xdiatop vcasn vcasn nbias 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
