@@ -65,7 +65,9 @@ ELCOM to VCM from tick 16.
 ## Results
 
 Every figure below comes from one whole `.ci/run` in a clean clone of commit
-c60b9a9 with an empty HOME (21 minutes 20 seconds on 8 cores, exit 0). The
+e660c25 with an empty HOME (18 minutes 13 seconds on 8 cores, exit 0). An
+earlier whole run of c60b9a9, which differs in comments, tests and the ripple
+runner's log check, gave the same figures. The
 whole-circuit benches simulate the subtractor, comparator and hold as
 extracted from their layouts (capacitance only). The bridge, the level
 shifters, the supply monitor and the bench's kit buffers are not drawn and
@@ -135,21 +137,21 @@ reason, in `signoff/pending`.
 
 ### Where the CI time goes
 
-The run took 21 minutes 20 seconds of wall time and 145 CPU minutes (user
-and system time of `.ci/run`). The jalstim spec check took 18.8 minutes of
-that, and the configurations of the drawn blocks under a minute each. The sums
+The run of e660c25 took 18 minutes 13 seconds of wall time and 124 CPU
+minutes (user and system time of `.ci/run`). The jalstim spec check took 16
+minutes of that, and the configurations of the drawn blocks under a minute each. The sums
 of the ngspice run times under that load, per bench:
 
 | Bench | Runs | Minutes (sum) | Longest run |
 |---|---|---|---|
-| ripple | 4 (two currents at tt and ss_cold) | 68.4 | 17.4 |
-| gm | 9 | 37.3 | 4.5 |
-| train | 12 | 28.6 | 2.6 |
-| deadzone | 30 | 11.5 | 0.7 |
-| droop | 4 | 9.1 | 2.3 |
-| engine | 33 | 9.0 | 0.3 |
-| startup | 3 | 3.0 | 1.0 |
-| stim | 6 | 1.2 | 0.2 |
+| ripple | 4 (two currents at tt and ss_cold) | 58.1 | 14.7 |
+| gm | 9 | 31.1 | 3.7 |
+| train | 12 | 23.2 | 2.1 |
+| deadzone | 30 | 10.0 | 0.4 |
+| engine | 33 | 9.2 | 0.3 |
+| droop | 4 | 7.8 | 2.1 |
+| startup | 3 | 3.1 | 1.1 |
+| stim | 6 | 1.1 | 0.2 |
 | power | 1 | 1.0 | 1.0 |
 
 These sums exceed the CPU time because up to ten runs shared the eight
