@@ -57,12 +57,13 @@ blocks:
 # and spreads go to build/mismatch/deadzone.txt.
 MISMATCH_SEEDS := 1 2
 MISMATCH_SAMPLES := 200
+MISMATCH_JOBS ?= 2
 mismatch:
 	mkdir -p build/mismatch
 	@set -e; for seed in $(MISMATCH_SEEDS); do \
 		echo "== deadzone, $(MISMATCH_SAMPLES) samples, seed $$seed"; \
 		$(SIGNOFF) sim signoff/jalstim.toml deadzone --corner tt --samples $(MISMATCH_SAMPLES) \
-			--seed $$seed -j 2 --out build/mismatch/seed$$seed > build/mismatch/seed$$seed.log; \
+			--seed $$seed -j $(MISMATCH_JOBS) --out build/mismatch/seed$$seed > build/mismatch/seed$$seed.log; \
 	done
 	$(PYTHON) -m jalstim.spread $(MISMATCH_SAMPLES) \
 		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv) > build/mismatch/deadzone.txt

@@ -23,14 +23,8 @@ xref_d  gref_d gref_d vddh_n vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 a
 xref_dc gref_c gref_c gref_d vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9  ; cascode diode, as xref_d
 xref_o  ref_m gref_d vddh_n vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9   ; as xref_d
 xref_oc iref_pin gref_c ref_m vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 nf=2 ad=2.9 as=2.9 pd=22.9 ps=22.9 ; as xref_d
-
-iset_bias gbias_c 0 dc 1u
-xbias_d  gbias_d gbias_d vddh_n vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; Vov about 0.3 V at 1 uA
-xbias_dc gbias_c gbias_c gbias_d vddh_n sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; cascode diode, as xbias_d
-xbias_o  bias_m gbias_d vdda_n vdda_n sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; output on VDDA, as xbias_d
-xbias_oc ibias_n gbias_c bias_m vdda_n sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; as xbias_d
 cw_iref iref_pin 0 100f
-cw_ibias ibias_n 0 100f
+.include benches/bias.spice
 
 vvcm vcm_s 0 {vcm}
 rvcm vcm_s vcm_n 1k

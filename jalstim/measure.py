@@ -239,9 +239,10 @@ def mean_over(time, signal, start, end):
     return integral(time, signal, start, end) / (end - start)
 
 
-def droop_figures(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6, tolerance=2e-3):
-    """Droop of the balance current for each case, in percent, keyed by the
-    difference in whole millivolts (the worse pair where two share one).
+def droop_fractions(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6, tolerance=2e-3):
+    """Fall of the balance current over the hold for each case of the record,
+    as (difference in volt, fraction), the fraction positive where the current
+    fell.
 
     The record holds pairs of frames at one difference. The first frame of a
     pair follows power-up or another case and only settles the copier, so the
@@ -255,7 +256,7 @@ def droop_figures(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6, tolera
     found = frames(table)
     if len(found) < 2 or len(found) % 2:
         raise WaveformError(f"{len(found)} whole frames in the record, pairs of frames needed")
-    droops = {}
+    cases = []
     for settling, frame in zip(found[0::2], found[1::2]):
         if abs(settling.difference - frame.difference) > tolerance:
             raise WaveformError(
@@ -269,8 +270,17 @@ def droop_figures(table, copy_ratio=COPY_RATIO, span=1e-6, margin=0.2e-6, tolera
         end = mean_over(time, balance, window[1] - margin - span, window[1] - margin)
         if reference <= 0:
             raise WaveformError("no IABS current at the hold switch opening")
-        key = round(frame.difference * 1e3)
-        droop = abs(end - reference) / reference * 100.0
+        cases.append((frame.difference, (reference - end) / reference))
+    return cases
+
+
+def droop_figures(table, **keys):
+    """Droop of the balance current for each case, in percent, keyed by the
+    difference in whole millivolts (the worse pair where two share one)."""
+    droops = {}
+    for difference, fraction in droop_fractions(table, **keys):
+        key = round(difference * 1e3)
+        droop = abs(fraction) * 100.0
         droops[key] = max(droop, droops.get(key, droop))
     return droops
 
@@ -374,3 +384,65 @@ def thresholds_mv(table, resolution_mv=0.15):
             raise WaveformError(f"{name} threshold only known to {above - below:.3f} mV")
         found.append(0.5 * (below + above))
     return found[0], found[1]
+
+
+def signed_charge_nc(table, frame):
+    """Electrode charge once the frame's phase 2 has settled, EL side positive."""
+    time = column(table, "time")
+    when = frame.phase2[1] + SETTLE_AFTER_PHASE
+    voltage = (value_at(time, column(table, "v(ncap)"), when)
+               - value_at(time, column(table, "v(elcom)"), when))
+    return voltage * ELECTRODE_FARAD * 1e9
+
+
+def bridge_charge(table):
+    """Net charge that one frame of the bridge leaves on the electrode, EL side
+    positive: the anodic phase-2 charge less the cathodic phase-1 charge."""
+    first = need_frames(frames(table), 1)[0]
+    if first.injected1 or first.injected2:
+        raise WaveformError("the bridge's own charge needs a frame without injection")
+    return first.charge2 - first.charge1
+
+
+def balance_table(table, settling=1, hold=8 * TICK, guard=2e-6, settle=10e-6, span=1e-6,
+                  margin=1e-6, hold_seconds=13 * TICK):
+    """Balance charge of each frame's injection, coulomb, against the electrode
+    difference when the hold switch opens, volt, sorted by difference, with
+    the droop of each: the fall of the balance current from settle after the
+    injection starts to margin before it ends, as a fraction of the current,
+    scaled to the hold_seconds from the opening to the end of phase 2. Both
+    currents are averages over span.
+
+    Every injection must start the given hold time after its frame's hold
+    switch opens. The first frames settle the engine after power-up and are
+    left out."""
+    time = column(table, "time")
+    current = column(table, "i(vbal)")
+    difference = column(table, "v(el)") - column(table, "v(elcom)")
+    samples = pulses(time, column(table, "v(smp)"))
+    injections = pulses(time, column(table, "v(inj)"))
+    points = []
+    for start, end in injections:
+        before = [s for s in samples if s[1] < start]
+        if not before:
+            raise WaveformError(f"injection at {start:.6g} s has no sample before it")
+        opening = before[-1][1]
+        if abs(start - opening - hold) > TIMING_TOLERANCE:
+            raise WaveformError(
+                f"injection at {start:.6g} s starts {(start - opening) * 1e6:.2f} us after the hold switch opens")
+        if end + guard > time[-1]:
+            raise WaveformError(f"injection at {start:.6g} s runs past the record")
+        early = mean_over(time, current, start + settle, start + settle + span)
+        late = mean_over(time, current, end - margin - span, end - margin)
+        if early <= 0:
+            raise WaveformError(f"no balance current in the injection at {start:.6g} s")
+        droop = (early - late) / early * hold_seconds / (end - margin - start - settle - span)
+        points.append((value_at(time, difference, opening), integral(time, current, start, end + guard), droop))
+    points = points[settling:]
+    if len(points) < 3:
+        raise WaveformError(f"{len(points)} table points, at least 3 needed")
+    points.sort()
+    differences = np.array([point[0] for point in points])
+    if np.any(np.diff(differences) < 1e-3):
+        raise WaveformError("two table points less than 1 mV apart")
+    return differences, np.array([point[1] for point in points]), np.array([point[2] for point in points])

@@ -687,3 +687,94 @@ def test_post_fails_without_parameter(tmp_path):
     result = subprocess.run([sys.executable, "-m", "jalstim.post", "stim"], env=environment,
                             capture_output=True, text=True, cwd=ROOT)
     assert result.returncode != 0
+
+
+# MODEL PARAMETERS
+
+def test_droop_fractions_keep_their_sign():
+    table = droop_record([(-0.018, 0.6e-6, 29.4e-6), (-0.1, 3.7e-6, 188.7e-6)])
+    cases = measure.droop_fractions(table)
+    assert [round(difference * 1e3) for difference, _ in cases] == [-18, -100]
+    assert cases[0][1] == pytest.approx(0.02, abs=1e-4)
+    assert cases[1][1] == pytest.approx(-0.02, abs=1e-4)
+
+
+@pytest.mark.parametrize("difference", [0.02, -0.02])
+def test_signed_charge_follows_the_electrode(difference):
+    table = record([plain(difference)])
+    frame = measure.frames(table)[0]
+    assert measure.signed_charge_nc(table, frame) == pytest.approx(difference * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("currents, expected", [((1.0e-3, 1.01e-3), 0.5e-9), ((1.01e-3, 1.0e-3), -0.5e-9)])
+def test_bridge_charge_is_anodic_less_cathodic(currents, expected):
+    table = record([{"difference": 0.0, "current1": currents[0], "current2": currents[1]}])
+    assert measure.bridge_charge(table) == pytest.approx(expected, rel=0.01)
+
+
+def test_bridge_charge_refuses_an_injecting_frame():
+    with pytest.raises(WaveformError, match="without injection"):
+        measure.bridge_charge(record([plain(0.05, inject=1)]))
+
+
+def table_record(differences, gain=2e-3, hold=80e-6, period=200e-6, slope=0.0):
+    """Engine frames with an injection of gain times the difference, in amperes,
+    starting hold after each sampling pulse ends and falling by the fraction
+    slope each second."""
+    step = 0.1e-6
+    time = np.arange(int(round((len(differences) * period + 20e-6) / step))) * step
+    index = np.rint(time / step)
+
+    def window(start, end):
+        return ((index >= round(start / step)) & (index < round(end / step))).astype(float)
+
+    difference = np.zeros_like(time)
+    smp = np.zeros_like(time)
+    inj = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for k, value in enumerate(differences):
+        start = k * period
+        difference[(time >= start) & (time < start + period)] = value
+        smp += window(start + 10e-6, start + 20e-6)
+        pulse = window(start + 20e-6 + hold, start + 70e-6 + hold)
+        inj += pulse
+        current += (gain * abs(value) + 1e-6) * pulse * (1 - slope * (time - start - 20e-6 - hold))
+    return {"time": time, "i(vbal)": current, "v(el)": 1.75 + difference,
+            "v(elcom)": np.full_like(time, 1.75), "v(smp)": 5.0 * smp, "v(inj)": 5.0 * inj}
+
+
+def test_balance_table_known_answer():
+    difference, charge, droop = measure.balance_table(table_record([0.02, 0.05, -0.1, 0.0, 0.1]))
+    assert difference == pytest.approx([-0.1, 0.0, 0.05, 0.1])
+    assert charge == pytest.approx((2e-3 * np.abs(difference) + 1e-6) * 50e-6, rel=1e-3)
+    assert droop[[0, 2, 3]] == pytest.approx(np.zeros(3), abs=1e-9)
+
+
+def test_balance_table_droop_known_answer():
+    # 0.1% a microsecond: 1.05% gone 10.5 us in, 4.85% 48.5 us in
+    _, _, droop = measure.balance_table(table_record([0.02, 0.05, -0.1, 0.1], slope=1e3))
+    expected = (0.0485 - 0.0105) / (1 - 0.0105) * 130 / 38
+    assert droop == pytest.approx(np.full(3, expected), rel=0.01)
+
+
+def test_balance_table_skips_the_settling_frame():
+    difference, _, _ = measure.balance_table(table_record([0.3, 0.05, -0.1, 0.1]))
+    assert 0.3 not in difference
+
+
+def test_balance_table_refuses_phase1_timing():
+    with pytest.raises(WaveformError, match="after the hold switch opens"):
+        measure.balance_table(table_record([0.02, 0.05, -0.1, 0.1], hold=20e-6))
+
+
+@pytest.mark.parametrize("differences", [[0.02, 0.05, -0.1], [0.02, 0.05, 0.0505, -0.1]])
+def test_balance_table_refuses_too_few_points(differences):
+    with pytest.raises(WaveformError):
+        measure.balance_table(table_record(differences))
+
+
+def test_balance_table_needs_its_columns():
+    table = table_record([0.02, 0.05, -0.1, 0.1])
+    del table["i(vbal)"]
+    with pytest.raises(WaveformError, match="missing"):
+        measure.balance_table(table)

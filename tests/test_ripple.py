@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from jalstim import ripple
+from jalstim import ripple, runs
 from jalstim.waveforms import WaveformError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -14,7 +14,7 @@ def test_expand_inlines_nested_includes(tmp_path):
     (tmp_path / "benches").mkdir()
     (tmp_path / "benches" / "outer.spice").write_text(".include benches/inner.spice\nrouter a 0 1\n")
     (tmp_path / "benches" / "inner.spice").write_text('.model m d_source(input_file="$ROOT/x.vec")\n')
-    text = ripple.expand("v1 a 0 1\n.include benches/outer.spice\n", str(tmp_path))
+    text = runs.expand("v1 a 0 1\n.include benches/outer.spice\n", str(tmp_path))
     assert ".include" not in text
     assert f'input_file="{tmp_path}/x.vec"' in text
     assert text.index("v1 a 0 1") < text.index("d_source") < text.index("router")
@@ -22,7 +22,7 @@ def test_expand_inlines_nested_includes(tmp_path):
 
 def test_expand_fails_on_a_missing_include(tmp_path):
     with pytest.raises(OSError):
-        ripple.expand(".include benches/none.spice\n", str(tmp_path))
+        runs.expand(".include benches/none.spice\n", str(tmp_path))
 
 
 def test_group_deck_sets_current_and_sequencer():
@@ -47,7 +47,7 @@ def run_fake(tmp_path, script):
     folder = str(tmp_path)
     log = open(os.path.join(folder, "run.log"), "w")
     process = subprocess.Popen(["sh", "-c", script], stdout=log, stderr=subprocess.STDOUT)
-    ripple.finish(process, log, folder)
+    runs.finish(process, log, folder, 1)
 
 
 def test_finish_accepts_a_clean_run(tmp_path):
