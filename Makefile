@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pictures sim blocks mismatch crossings unit signoff test clean
+.PHONY: all rtl layout plots sim blocks mismatch long-train crossings unit signoff test clean
 
 all: rtl
 
@@ -30,13 +30,6 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 layout: $(LAYOUTS)
-
-# The committed pictures of the drawn blocks, made from their GDS.
-pictures: layout
-	@set -e; for gds in $(LAYOUTS); do \
-		cell=$$(basename $$gds .gds); \
-		klayout -zz -rd gds=$$gds -rd png=doc/layout/$$cell.png -r doc/layout/picture.py; \
-	done
 
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.
@@ -68,6 +61,44 @@ mismatch:
 	$(PYTHON) -m jalstim.spread $(MISMATCH_SAMPLES) \
 		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv) > build/mismatch/deadzone.txt
 	cat build/mismatch/deadzone.txt
+
+# LONG TRAINS
+# Outside CI: the model over 10,000 frames at each current, one channel for each
+# sample of the mismatch runs above, with the sampled noise of the noise bench.
+# The model's parameters come from a model bench run at tt. The result goes to
+# build/long_train/result.txt, and the target fails if a residual passes 8 nC.
+LONG_FRAMES := 10000
+MISMATCH_VALUES := $(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv)
+long-train: rtl layout
+	@for values in $(MISMATCH_VALUES); do \
+		test -s $$values || { echo "long-train needs $$values: run make mismatch" >&2; exit 1; }; \
+	done
+	mkdir -p build/long_train
+	$(SIGNOFF) sim signoff/jalstim.toml model --corner tt --out build/long_train/model > build/long_train/model.log
+	$(SIGNOFF) sim signoff/jalstim.toml noise --corner tt --out build/long_train/noise > build/long_train/noise.log
+	$(PYTHON) -m jalstim.long_train build/long_train/model/spec/model/tt/model_parameters.json \
+		build/long_train/noise/spec/noise/tt/post.log $(LONG_FRAMES) $(MISMATCH_VALUES) > build/long_train/result.txt; \
+		status=$$?; cat build/long_train/result.txt; exit $$status
+
+# DATASHEET PLOTS
+# Outside CI: the model bench at every corner, the engine bench with 30 mismatch
+# samples and a picture of each drawn block, made into doc/plots/*.png. The
+# dead-zone distribution comes from the mismatch runs above.
+PLOT_CORNERS := tt ss_cold ff_hot
+plots: rtl layout
+	@for values in $(MISMATCH_VALUES); do \
+		test -s $$values || { echo "plots need $$values: run make mismatch" >&2; exit 1; }; \
+	done
+	mkdir -p build/plots
+	@set -e; for corner in $(PLOT_CORNERS); do \
+		echo "== model at $$corner"; \
+		$(SIGNOFF) sim signoff/jalstim.toml model --corner $$corner --out build/plots/model_$$corner > build/plots/model_$$corner.log; \
+	done
+	$(SIGNOFF) sim signoff/jalstim.toml engine --corner tt --samples 30 -j 4 --out build/plots/engine > build/plots/engine.log
+	@set -e; for gds in $(LAYOUTS); do \
+		klayout -zz -rd gds=$$gds -rd png=build/plots/$$(basename $$gds .gds).png -r doc/layout/picture.py; \
+	done
+	$(PYTHON) -m jalstim.plots build/plots doc/plots $(MISMATCH_VALUES)
 
 # CORNER CROSSINGS
 # Each block's shortest bench at every crossing in benches/blocks/blocks.toml,

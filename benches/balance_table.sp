@@ -64,18 +64,22 @@ xdiabot nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.1
 cvcasn vcasn 0 100f
 
 * SHARED SINK
-* SNK in phase 2 as seen from the balance branch: the supply, less the stimulation current's drop
-* across two 150 Ohm switches and the electrode's 2 kOhm, plus half of the capacitor's swing in
-* the phase, behind the same 2.3 kOhm that the balance current also crosses.
-vsnk snk_s 0 {vddh - 2300*istim + 250*istim}
-vbal snk_s snk_r 0
-rsnk snk_r snk 2.3k
+* SNK in phase 2 as the balance branch sees it. The supply, less the PMOS switch and the
+* electrode's 2 kOhm and plus half of the capacitor's swing in the phase, reaches SNK through a
+* copy of the bridge's NMOS phase switch. It carries the stimulation current, so with the
+* electrode high it runs as a source follower and holds SNK about a threshold below VDDH.
+vel_s elside_s 0 {vddh + 250*istim}
+rel_s elside_s elside 2.12k
+xswitch elside vddh_n snk 0 sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 nf=3 ad=4.35 as=4.35 pd=38.7 ps=38.7
+isink snk 0 {istim}
+cw_snk snk 0 100f
+vbal snk snk_h 0
 
 * ENGINE
 xsub el elcom rst rstb cmp cmpb en enb ibias_n vop von iabs_s icmp ipre vdda_n 0 subtractor
 vprobe_iabs iabs_s iabs 0
 xcmp vop von icmp en enb up dn vdda_n vdd 0 comparator
-xhold iabs ipre rst smp smpb inj injb vcasn snk vdda_n 0 hold
+xhold iabs ipre rst smp smpb inj injb vcasn snk_h vdda_n 0 hold
 cup up 0 10f
 cdn dn 0 10f
 cwiabs iabs 0 30f

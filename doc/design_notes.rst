@@ -423,3 +423,66 @@ Sequencer and benches
   whole frames only.
 - **A node named ne.** ngspice read ``v(ne)`` in a wrdata list as the
   not-equal operator. The electrode's capacitor node is ncap.
+- **Sequencer testbench.** The self-checking bench (benches/logic) found no
+  fault in rtl/sequencer.sv. Two points it cannot settle are kept here. In
+  reset, and until the first clock edge after it, every output is low,
+  keep included, so ELCOM is not held at VCM in that window while every
+  switch is open. Loading the first synchroniser flop in every tick instead
+  of only at the end of tick 2 gives the same outputs, because the second
+  flop still samples it at the end of tick 3, so no bench can tell the two
+  apart.
+
+Model
+-----
+
+The model (jalstim/model.py) takes its balance table from
+benches/balance_table.sp, a deck of the subtractor, comparator and hold that
+steps the electrode difference over 0 and 5 to 150 mV of both signs, one
+frame each, with the injection in phase 2. The thresholds come from the
+deadzone deck and the bridge's own charge from the stim deck, all at the
+bench's corner, and the trains run on the whole circuit (``signoff sim
+signoff/jalstim.toml model --corner tt``).
+
+- **Table 3.6% above the whole circuit.** The first model bench run put the
+  model's residual 0.30 to 0.33 nC below the trains', residual_error_nc
+  0.332 nC. The whole circuit's balance charge at 100 mV was 9.00 nC at
+  200 uA, the table's 9.34 nC. The table deck had copied the engine bench,
+  whose IBIAS is a 1 uA source with 100 MOhm to VDDA (39 nA more, which moves
+  IABS by 1.8%), whose controls are ideal 20 ns edges (300 ns edges moved the
+  charge by 0.7%), and whose SNK is a fixed source behind 120 Ohm (SNK at
+  1.2 V instead of 4.45 V moved it by 2.4%). The table deck now takes IBIAS
+  from the same cascoded mirror as the whole-circuit fixture
+  (benches/bias.spice), drives its controls through kit buffers and the
+  chip's own level shifters, and saw SNK behind the 2.3 kOhm of two
+  switches and the electrode, which the balance current also crosses. IABS
+  at -100 mV became 3.6054 uA against 3.6049 uA in the whole circuit, and
+  residual_error_nc 0.084 nC at tt.
+- **SNK at 200 uA is set by the NMOS switch.** With that resistive SNK the
+  model still read 0.28 nC under the trains at ff_hot and 200 uA, where the
+  table gave 8.93 nC at -100 mV against the whole circuit's 8.66 nC. At
+  200 uA the electrode sits high in phase 2, and the bridge's NMOS switch,
+  its gate at VDDH, runs as a source follower that holds SNK near 4.09 V,
+  1 V under the resistive estimate. The table deck now reaches SNK through a
+  copy of that switch, which carries the stimulation current from a sink.
+  A four-frame version of the deck then gave 8.64 nC at ff_hot and 9.00 nC
+  at tt (whole circuit 8.66 and 9.00 nC) at 200 uA, and within 0.2% at 1 mA.
+- **Droop counted twice.** The first model took its droop from the droop
+  deck, whose figure is mostly the static copy error at the hold switch
+  opening (-0.94% at -100 mV) and which the table's charges already hold.
+  The model now takes the droop from the table deck itself, as the fall of
+  the balance current from 10 us into the injection to its last microsecond,
+  scaled to the 130 us hold: 0.17% at 200 uA and 0.18% at 1 mA at tt. It
+  only matters for phase 1, 60 us earlier after the opening.
+- **Sampled noise.** ngspice has no periodic noise analysis and its devices
+  make no noise in a transient, so the noise of a frame's sample is an
+  estimate (benches/noise.sp, jalstim/noise.py): the subtractor's .noise
+  at the compare tick's operating point, integrated over 1 Hz to 1 GHz and
+  referred to the electrode by the low-frequency gain, and kT/C of the CDS
+  and hold capacitors. At tt on the extracted subtractor and comparator it
+  gives 0.098 mV rms, of which 0.078 mV is the subtractor, 0.059 mV the CDS
+  capacitors and 0.0017 mV the hold capacitor (``signoff sim
+  signoff/jalstim.toml noise --corner tt``). KLU refuses .noise, so the deck
+  sets ``.options sparse`` after signoff's header. At a common mode of 1.75 V
+  the NMOS halves of the input switches read nan, the kit's negative thermal
+  noise of a fully-on g5v0d10v5 NMOS, so the deck runs at 3.0 V, where the
+  gain is the same.

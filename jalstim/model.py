@@ -5,9 +5,10 @@ frame and moves by the frame's charges:
 
     V(n+1) = V(n) - Q_bal(V(n) + e(n), istim) / C + q_bridge(istim) / C
 
-Q_bal is zero inside the dead zone (-V_lower < V < V_upper), follows the
-balance-charge table of the engine blocks outside it, and holds the table's
-end value beyond its last point, where the balance current saturates. The
+Q_bal is zero inside the dead zone (-V_lower < V < V_upper), follows a
+monotone cubic through each sign's half of the balance-charge table of the
+engine blocks outside it, and holds the table's end value beyond its last point, where the balance
+current saturates. The
 table is measured with the injection in phase 2, with the droop of the held
 current over the 130 us hold. A positive difference is balanced in phase 1,
 60 us sooner after the hold switch opens, and the held current is taken to
@@ -24,6 +25,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 ELECTRODE_FARAD = 100e-9
 HOLD_SECONDS = 130e-6          # hold switch opening to the end of phase 2
@@ -42,6 +44,13 @@ class Current:
     charge: np.ndarray         # balance charge of a phase-2 injection, coulomb
     droop: np.ndarray          # fall of the held current over the hold, fraction
     bridge: float              # q_bridge, coulomb
+
+    def __post_init__(self):
+        positive, negative = self.difference >= 0, self.difference <= 0
+        if positive.sum() < 2 or negative.sum() < 2:
+            raise ModelError("the balance table needs two points of each sign")
+        self.positive = PchipInterpolator(self.difference[positive], self.charge[positive])
+        self.negative = PchipInterpolator(self.difference[negative], self.charge[negative])
 
 
 @dataclass
@@ -134,34 +143,37 @@ def save(record, path):
 
 # FRAME
 
-def balance_charge(parameters, istim, sampled):
-    """Q_bal of the frame that samples the given difference, signed like it."""
-    if -parameters.lower < sampled < parameters.upper:
-        return 0.0
+def balance_charge(parameters, istim, sampled, upper=None, lower=None):
+    """Q_bal of the frames that sample the given differences, signed like them.
+    The thresholds default to the parameters' own."""
+    upper = parameters.upper if upper is None else upper
+    lower = parameters.lower if lower is None else lower
     table = parameters.current(istim)
-    charge = float(np.interp(sampled, table.difference, table.charge))
-    if sampled > 0:
-        droop = float(np.interp(sampled, table.difference, table.droop))
-        charge *= (1 - droop * PHASE1_MIDDLE / HOLD_SECONDS) / (1 - droop * PHASE2_MIDDLE / HOLD_SECONDS)
-        return charge
-    return -charge
+    inside = np.clip(sampled, table.difference[0], table.difference[-1])
+    charge = np.where(inside >= 0, table.positive(inside), table.negative(inside))
+    droop = np.interp(sampled, table.difference, table.droop)
+    phase1 = (1 - droop * PHASE1_MIDDLE / HOLD_SECONDS) / (1 - droop * PHASE2_MIDDLE / HOLD_SECONDS)
+    return np.where(sampled >= upper, charge * phase1, np.where(sampled <= -lower, -charge, 0.0))
 
 
-def train(parameters, istim, offset, frames=6, generator=None):
-    """Electrode voltage before the first frame and after each frame."""
+def train(parameters, istim, offset, frames=6, generator=None, upper=None, lower=None):
+    """Electrode voltage before the first frame and after each frame, one row
+    a frame. An array of offsets (and of thresholds) runs that many channels
+    side by side."""
     bridge = parameters.current(istim).bridge
-    voltage = [offset]
+    voltage = [np.asarray(offset, dtype=float)]
     for _ in range(frames):
-        noise = generator.normal(0.0, parameters.noise) if generator is not None and parameters.noise else 0.0
-        sampled = voltage[-1] + noise
-        voltage.append(voltage[-1] - balance_charge(parameters, istim, sampled) / ELECTRODE_FARAD
-                       + bridge / ELECTRODE_FARAD)
+        sampled = voltage[-1]
+        if generator is not None and parameters.noise:
+            sampled = sampled + generator.normal(0.0, parameters.noise, size=np.shape(sampled))
+        charge = balance_charge(parameters, istim, sampled, upper, lower)
+        voltage.append(voltage[-1] - charge / ELECTRODE_FARAD + bridge / ELECTRODE_FARAD)
     return np.array(voltage)
 
 
 def residual_nc(parameters, istim, offset, frames=6):
     """Charge left after the last frame, EL side positive, nC."""
-    return train(parameters, istim, offset, frames)[-1] * ELECTRODE_FARAD * 1e9
+    return float(train(parameters, istim, offset, frames)[-1]) * ELECTRODE_FARAD * 1e9
 
 
 def main(argv):

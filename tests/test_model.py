@@ -80,6 +80,19 @@ def test_droop_lowers_the_later_phase_only():
     assert model.balance_charge(chosen, 1e-3, -0.1) == pytest.approx(-C * 0.1)
 
 
+def test_compressed_table_is_followed_monotonically():
+    data = record()
+    difference = np.array([-0.15, -0.1, -0.05, 0.0, 0.05, 0.1, 0.15])
+    data["currents"][0].update(difference_v=difference.tolist(), droop_fraction=[0.0] * 7,
+                               balance_charge_c=(C * np.array([0.12, 0.09, 0.05, 0.002, 0.05, 0.09, 0.12])).tolist())
+    chosen = model.parameters_from(data)
+    sampled = np.linspace(0.05, 0.15, 41)
+    charge = model.balance_charge(chosen, 1e-3, sampled)
+    assert np.all(np.diff(charge) > 0)
+    assert charge[[0, 20, 40]] == pytest.approx(C * np.array([0.05, 0.09, 0.12]))
+    assert model.balance_charge(chosen, 1e-3, -0.075) == pytest.approx(-model.balance_charge(chosen, 1e-3, 0.075))
+
+
 def test_an_unknown_current_fails():
     with pytest.raises(model.ModelError, match="no table"):
         model.train(parameters(), 2e-4, 0.1)
@@ -130,6 +143,8 @@ def broken(change):
     lambda data: data["currents"][0].update(difference_v=[0.0, 0.01, 0.02]),
     lambda data: data["currents"][0].update(droop_fraction=[0.01]),
     lambda data: data["currents"][0]["droop_fraction"].__setitem__(3, 0.8),
+    lambda data: data["currents"][0].update(difference_v=[-0.1, -0.06, 0.06], balance_charge_c=[1e-8, 6e-9, 6e-9],
+                                            droop_fraction=[0.0, 0.0, 0.0]),
 ])
 def test_incomplete_parameters_fail(change):
     with pytest.raises(model.ModelError):

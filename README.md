@@ -163,9 +163,10 @@ of each clock edge (see doc/design_notes.rst).
 ## Using it
 
 The project needs the machine's tools: ngspice 45 with d_cosim, Icarus Verilog
-13, Magic and Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command of these machines. Only a run whose last line is SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+13, Magic and Netgen, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD
+and Yosys, KLayout for the layout pictures, the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command of these machines. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending.
 
 Set-up, once in a clone:
@@ -188,8 +189,9 @@ Other targets:
 |---|---|
 | make blocks CORNER=tt | each block's own bench in benches/blocks at one corner |
 | make layout | build/layout/CELL.mag and .gds from each script in layout/ |
-| make pictures | doc/layout/CELL.png from those GDS files |
 | make mismatch | the dead-zone bench with 200 samples at seeds 1 and 2, into build/mismatch/deadzone.txt |
+| make long-train | the model over 10,000 frames at each current for every mismatch sample, into build/long_train/result.txt |
+| make plots | the datasheet's plots in doc/plots from signoff sim runs (needs make mismatch first) |
 | make crossings | each block bench at the corner crossings, into build/crossings.md |
 
 `.ci/run` installs the system and Python packages that it uses and runs
@@ -202,8 +204,9 @@ Other targets:
 | circuits/ | One SPICE subcircuit a block, and the top level jalstim.spice |
 | layout/ | One Magic Tcl script a drawn block (subtractor, comparator, hold) |
 | rtl/ | The frame sequencer |
-| benches/ | ngspice decks for every row, the shared fixture and sequencer include, block benches |
-| jalstim/ | Figures from the decks' tables, the ripple runner, clock vectors, mismatch and crossing summaries |
+| flow/ | The sequencer's settings and constraints for the stock OpenROAD flow |
+| benches/ | ngspice decks for every row, the shared fixture, bias and sequencer includes, block benches, and benches/logic for the sequencer's Icarus testbenches |
+| jalstim/ | The model and its bench, figures from the decks' tables, the ripple, logic and flow runners, clock vectors, mismatch, crossing and long-train summaries, the datasheet's plots and results table |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
-| tests/ | Unit tests of the measurements, tests/cases for their inputs, tests/faults for the planted faults |
-| doc/ | doc/design_notes.rst (failures met and their fixes, mismatch and crossing runs), doc/design_review.rst (review findings and what covers them), doc/layout/ (layout pictures and their script) |
+| tests/ | Unit tests of the measurements and the model, tests/cases for their inputs, tests/faults for the planted faults |
+| doc/ | doc/datasheet.rst, doc/design_notes.rst (failures met and their fixes, mismatch, crossing and long-train runs), doc/design_review.rst (review findings and what covers them), doc/plots/ (the datasheet's plots), doc/layout/picture.py (the KLayout script of the layout pictures) |
