@@ -208,7 +208,8 @@ Mismatch runs
 subtractor and comparator, at tt with 200 samples at each of seeds 1 and 2
 (``signoff sim signoff/jalstim.toml deadzone --corner tt --samples 200
 --seed S``) and writes build/mismatch/deadzone.txt. The CI rows keep their 30
-samples.
+samples. The rows below come from ``make mismatch MISMATCH_JOBS=3`` in a
+clean clone of d6c2798.
 
 .. list-table::
    :header-rows: 1
@@ -217,24 +218,18 @@ samples.
      - Upper threshold
      - Lower threshold
    * - seed 1, 200 samples
-     - 11.06 to 17.06 mV, mean 14.21, 1.08 mV rms
-     - 11.94 to 17.19 mV, mean 14.29, 0.99 mV rms
+     - 10.94 to 16.56 mV, mean 14.03, 1.00 mV rms
+     - 11.19 to 16.44 mV, mean 14.02, 0.92 mV rms
    * - seed 2, 200 samples
-     - 11.94 to 16.94 mV, mean 14.11, 0.94 mV rms
-     - 11.56 to 16.81 mV, mean 14.41, 0.95 mV rms
-   * - seed 1, 30 samples
-     - 11.81 to 16.31 mV, mean 13.94, 1.14 mV rms
-     - 11.94 to 16.31 mV, mean 14.35, 0.91 mV rms
-   * - seed 2, 30 samples
-     - 11.94 to 15.69 mV, mean 14.12, 1.02 mV rms
-     - 12.44 to 16.06 mV, mean 14.46, 0.87 mV rms
+     - 11.06 to 16.19 mV, mean 14.01, 1.05 mV rms
+     - 11.56 to 17.06 mV, mean 14.00, 1.04 mV rms
 
-Every sample of the four runs lies within the specification's 8 to 20 mV,
-and both means lie within 0.5 mV of 14 mV. The engine bench with 30 samples at
+Every sample of both runs lies within the specification's 8 to 20 mV,
+and every mean lies within 0.5 mV of 14 mV. The engine bench with 30 samples at
 seed 1 (gm_mismatch row) gave a balance gm of 1.88 to 2.10 uA/mV, 3.0% rms
 for the positive and 3.7% rms for the negative slope, of which the copier's
 share is 0.8% rms. With the engine bench's VCASN from the IREF/40 line, the
-whole CI run of the final commit gives 1.87 to 2.05 uA/mV.
+whole CI run of e660c25 gave 1.87 to 2.05 uA/mV.
 
 Corner crossings
 ----------------
@@ -327,8 +322,8 @@ One figure misses its budget: the hold's droop at 0.31 uA at ff, 70 C and
 cap corner is low there. The hold's schematic reads 1.5 to 2% above the
 extracted hold, and the whole circuit with the extracted hold gave 3.36% at
 that crossing (``signoff sim signoff/jalstim.toml droop --corner ff_hot --at
-temp=70 --at vddh=4.5 --at vdd=1.62``), and 3.48% in the whole CI run of the
-final commit. The case is kept as the project row droop_low_supply. The
+temp=70 --at vddh=4.5 --at vdd=1.62``), and 3.48% in the whole CI run of
+e660c25. The case is kept as the project row droop_low_supply. The
 extracted hold alone misses the hold configuration's own 3% budget there
 (3.56% at 0.31 uA, ``signoff sim signoff/hold.toml hold_block --corner ff_hot
 --at vddh=4.5``), which stands in signoff/pending. The res and cap corners leave the bridge, shifters and
@@ -431,6 +426,16 @@ Sequencer and benches
   of only at the end of tick 2 gives the same outputs, because the second
   flop still samples it at the end of tick 3, so no bench can tell the two
   apart.
+- **Sequencer flow.** The stock OpenROAD flow (jalstim/flow.py) gives 87
+  cells and 21 flops with no latch. Its setup slacks are set by the 2 ns
+  bound that flow/sequencer.sdc puts on the asynchronous inputs (dn to its
+  first flop), not by the 10 us clock, whose register-to-register slack is
+  about 4995 ns. Both corners are timed on the flow's one nominal RC
+  extraction, and the tightest figure, 0.238 ns of hold slack at the fast
+  corner, leaves room for that. A review of the RTL alongside the flow found
+  two hazards that no bench exercises, listed in signoff/pending: rst_n is
+  released with no reset synchroniser, and inj is combinational on the
+  synchroniser's flops, which load at the edge where ph1 rises.
 
 Model
 -----
@@ -466,6 +471,9 @@ signoff/jalstim.toml model --corner tt``).
   copy of that switch, which carries the stimulation current from a sink.
   A four-frame version of the deck then gave 8.64 nC at ff_hot and 9.00 nC
   at tt (whole circuit 8.66 and 9.00 nC) at 200 uA, and within 0.2% at 1 mA.
+  The model bench on 81297bd then gave 0.022 nC at tt, 0.030 nC at ss_cold
+  and 0.028 nC at ff_hot (``make long-train`` and ``make plots``), and
+  0.022 nC in the CI run of the same commit.
 - **Droop counted twice.** The first model took its droop from the droop
   deck, whose figure is mostly the static copy error at the hold switch
   opening (-0.94% at -100 mV) and which the table's charges already hold.
@@ -486,3 +494,38 @@ signoff/jalstim.toml model --corner tt``).
   the NMOS halves of the input switches read nan, the kit's negative thermal
   noise of a fully-on g5v0d10v5 NMOS, so the deck runs at 3.0 V, where the
   gain is the same.
+- **Long trains.** ``make long-train`` on 81297bd ran the model for 10,000
+  frames at each current, one channel for each of the 400 samples of the
+  mismatch runs above, from +100 mV and -100 mV in turn, with the sampled
+  noise of 0.098 mV rms (an estimate from .noise and kT/C) and the
+  parameters of a model bench run at tt, whose residual_error_nc was
+  0.022 nC. After the sixth frame the largest residual was 1.704 nC at
+  200 uA and 1.664 nC at 1 mA, and the 99.9th percentile 1.564 and 1.569 nC.
+  No channel passed 8 nC, and the target exited 0. A channel drifts by
+  q_bridge each frame until the difference crosses its own threshold, and is
+  then balanced back, so the residual is bounded by its threshold times
+  100 nF.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in tests/faults that signoff applies to a copy
+of the project. The runs below were made on such copies, outside CI, before the
+faults were entered.
+
+- **hold_cap_halved.** Two of the hold's four 1 pF units left out of the
+  layout script and the schematic. The droop at ff, 70 C, 1.62 V and 4.5 V
+  rose from 3.48% to 6.57%, over droop_low_supply's 5% (``signoff sim
+  signoff/jalstim.toml droop --corner ff_hot --at temp=70 --at vdd=1.62
+  --at vddh=4.5`` after ``make layout`` on a patched clone of d6c2798). In
+  the model bench at tt on the same copy, the model's droop moved from 0.17%
+  to 0.31% at 200 uA and from 0.18% to 0.32% at 1 mA, and the train's
+  residual at 1 mA from +100 mV from 0.921 to 0.864 nC, while the model still
+  followed the trains to 0.086 nC.
+- **synchroniser_tick_late.** The second synchroniser flop loaded at the end
+  of tick 4 instead of tick 3, so the first tick of phase 1 acts on the
+  previous frame's decision. The sequencer bench counted 35 failures.
+- **keeper_gates_swapped.** The keeper's two gates swapped in the bridge,
+  caught by function_corners.
+- **dd_via_missing.** The via that joins the copier diode's drain to its
+  cascode left out of the hold's layout script, caught by the hold's LVS.

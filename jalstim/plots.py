@@ -111,7 +111,7 @@ def mismatch(build, out, deadzone_values):
     axes[0].set_ylabel("samples")
     axes[0].legend(fontsize=8)
     axes[1].hist(gm, bins=np.arange(1.5, 2.525, 0.025), color="tab:green")
-    axes[1].set_xlabel(f"balance gm (uA/mV), {len(gm)} samples, both signs")
+    axes[1].set_xlabel(f"balance gm (uA/mV), {len(gm)} slopes")
     for axis in axes:
         axis.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
