@@ -239,7 +239,9 @@ specification's ranges (slow and cold at high supply, fast and hot at low
 supply, and the resistor and capacitor corners against the transistors).
 Every run completed and every block figure stayed within its budget but one,
 the hold's droop at the smallest balance current at ff, 70 C and 4.5 V (5.37%
-on the schematic, 3.56% extracted, against the block's own 3% budget).
+on the schematic in ``make crossings``, 3.56% extracted in ``signoff sim
+signoff/hold.toml hold_block --corner ff_hot --at vddh=4.5``, against the
+block's own 3% budget).
 The whole circuit at that crossing is held by the project row
 droop_low_supply. doc/design_notes.rst has the full table.
 
@@ -253,7 +255,8 @@ frame with the balance acting and one idle frame, the larger of the two. At
 tt with IREF at 10 uA the CI run of 81297bd gave 10.0 uW acting and 9.89 uW
 idle, within the specification's 16 uW. The bridge's own bias (its VCASS
 line, three level shifters, switch gate charge and vddok) is 4.53 uW, and is
-not part of the balance path. The published design reports 6.36 uW.
+not part of the balance path. The published design reports 6.36 uW (H. A.
+Yiğit et al., Section III).
 
 Drawn blocks
 ------------
@@ -280,7 +283,8 @@ benches simulate them as extracted (capacitance only).
      - 20,208 um^2
      - copy_error_small, at most 3%
 
-The hold misses its own 3% at the crossing ff, 70 C, 4.5 V (3.56% extracted),
+The hold misses its own 3% at the crossing ff, 70 C, 4.5 V (3.56% extracted,
+in the run named under Corner crossings),
 because its step compensation is driven by INJB, whose swing is VDDA. It is
 listed in signoff/pending.
 

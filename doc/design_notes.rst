@@ -448,23 +448,24 @@ deadzone deck and the bridge's own charge from the stim deck, all at the
 bench's corner, and the trains run on the whole circuit (``signoff sim
 signoff/jalstim.toml model --corner tt``).
 
-- **Table 3.6% above the whole circuit.** The first model bench run put the
-  model's residual 0.30 to 0.33 nC below the trains', residual_error_nc
+- **Table 3.6% above the whole circuit.** The first model bench run at tt,
+  on the tree before d6c2798, put the model's residual 0.30 to 0.33 nC below the trains', residual_error_nc
   0.332 nC. The whole circuit's balance charge at 100 mV was 9.00 nC at
   200 uA, the table's 9.34 nC. The table deck had copied the engine bench,
   whose IBIAS is a 1 uA source with 100 MOhm to VDDA (39 nA more, which moves
   IABS by 1.8%), whose controls are ideal 20 ns edges (300 ns edges moved the
   charge by 0.7%), and whose SNK is a fixed source behind 120 Ohm (SNK at
-  1.2 V instead of 4.45 V moved it by 2.4%). The table deck now takes IBIAS
-  from the same cascoded mirror as the whole-circuit fixture
-  (benches/bias.spice), drives its controls through kit buffers and the
+  1.2 V instead of 4.45 V moved it by 2.4%). In d6c2798 the table deck took
+  IBIAS from the same cascoded mirror as the whole-circuit fixture
+  (benches/bias.spice), drove its controls through kit buffers and the
   chip's own level shifters, and saw SNK behind the 2.3 kOhm of two
   switches and the electrode, which the balance current also crosses. IABS
   at -100 mV became 3.6054 uA against 3.6049 uA in the whole circuit, and
   residual_error_nc 0.084 nC at tt.
 - **SNK at 200 uA is set by the NMOS switch.** With that resistive SNK the
-  model still read 0.28 nC under the trains at ff_hot and 200 uA, where the
-  table gave 8.93 nC at -100 mV against the whole circuit's 8.66 nC. At
+  model bench on d6c2798 still read 0.28 nC under the trains at ff_hot and
+  200 uA, where the table gave 8.93 nC at -100 mV against the whole
+  circuit's 8.66 nC. At
   200 uA the electrode sits high in phase 2, and the bridge's NMOS switch,
   its gate at VDDH, runs as a source follower that holds SNK near 4.09 V,
   1 V under the resistive estimate. The table deck now reaches SNK through a
@@ -474,7 +475,7 @@ signoff/jalstim.toml model --corner tt``).
   The model bench on 81297bd then gave 0.022 nC at tt, 0.030 nC at ss_cold
   and 0.028 nC at ff_hot (``make long-train`` and ``make plots``), and
   0.022 nC in the CI run of the same commit.
-- **Droop counted twice.** The first model took its droop from the droop
+- **Droop counted twice.** The first model, before d6c2798, took its droop from the droop
   deck, whose figure is mostly the static copy error at the hold switch
   opening (-0.94% at -100 mV) and which the table's charges already hold.
   The model now takes the droop from the table deck itself, as the fall of

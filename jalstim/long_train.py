@@ -8,7 +8,6 @@ PARAMETERS is model_parameters.json of a model bench run, NOISE_LOG the
 post.log of a noise bench run, and each VALUES.CSV the values of a dead-zone
 mismatch run."""
 
-import csv
 import re
 import sys
 from dataclasses import replace
@@ -16,6 +15,8 @@ from dataclasses import replace
 import numpy as np
 
 from . import model
+from .spread import read_records
+from .waveforms import WaveformError
 
 CURRENTS = (("200u", 200e-6), ("1m", 1e-3))
 OFFSETS = (0.1, -0.1)
@@ -32,12 +33,11 @@ def thresholds(paths):
     for path in paths:
         found = {}
         try:
-            with open(path, newline="") as handle:
-                for record in csv.DictReader(handle):
-                    if record.get("row") in ("deadzone_upper", "deadzone_lower"):
-                        found.setdefault(record["where"], {})[record["row"]] = float(record["value"]) * 1e-3
-        except (OSError, KeyError, TypeError, ValueError) as error:
-            raise model.ModelError(f"{path}: {error}") from None
+            for row, where, value in read_records(path):
+                if row in ("deadzone_upper", "deadzone_lower"):
+                    found.setdefault(where, {})[row] = value * 1e-3
+        except WaveformError as error:
+            raise model.ModelError(str(error)) from None
         for where, pair in found.items():
             if len(pair) != 2:
                 raise model.ModelError(f"{path}: {where} lacks one of its thresholds")
@@ -46,8 +46,8 @@ def thresholds(paths):
         if not found:
             raise model.ModelError(f"{path}: no dead-zone samples")
     upper, lower = np.array(upper), np.array(lower)
-    if not (np.all(np.isfinite(upper)) and np.all(np.isfinite(lower))) or min(upper.min(), lower.min()) <= 0:
-        raise model.ModelError("thresholds must be positive numbers")
+    if min(upper.min(), lower.min()) <= 0:
+        raise model.ModelError("thresholds must be positive")
     return upper, lower
 
 

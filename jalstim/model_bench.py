@@ -6,11 +6,10 @@ Usage: python3 -m jalstim.model_bench"""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from jalstim import measure, model
-from jalstim.runs import deck, environment, finish, start
-from jalstim.waveforms import WaveformError, read_table
+from jalstim.runs import environment, simulate_all
+from jalstim.waveforms import WaveformError
 
 CURRENTS = (("200u", 200e-6), ("1m", 1e-3))
 OFFSETS = (("pos", 0.1), ("neg", -0.1))
@@ -27,14 +26,6 @@ def runs():
     found += [(f"stim_{label}", "benches/stim.sp", {"istim": istim}, "stim.dat") for label, istim in CURRENTS]
     found.append(("deadzone", "benches/deadzone.sp", {}, "deadzone.dat"))
     return found
-
-
-def simulate(root, header, netlist, folder, run):
-    name, path, parameters, table = run
-    where = os.path.join(folder, name)
-    process, log = start(root, where, deck(root, header, netlist, path, name, parameters))
-    finish(process, log, where, MINUTES)
-    return read_table(os.path.join(where, table))
 
 
 def parameters_record(tables, corner):
@@ -76,17 +67,9 @@ def main(argv):
         return 2
     root = os.path.abspath(".")
 
-    tables = {}
-    failures = []
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [(run[0], pool.submit(simulate, root, header, netlist, folder, run)) for run in runs()]
-        for name, future in futures:
-            try:
-                tables[name] = future.result()
-            except (WaveformError, OSError) as error:
-                failures.append(f"model {name}: {error}")
+    tables, failures = simulate_all(root, header, netlist, folder, runs(), WORKERS, MINUTES)
     if failures:
-        print("\n".join(failures), file=sys.stderr)
+        print("\n".join(f"model {failure}" for failure in failures), file=sys.stderr)
         return 1
 
     try:

@@ -3,7 +3,6 @@ PNG names the runs that made it and the commit they ran on.
 
 Usage: python3 -m jalstim.plots BUILD_PLOTS OUT_DIR DEADZONE_VALUES.CSV [...]"""
 
-import csv
 import os
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from matplotlib.image import imread
 
 from . import measure, model
 from .long_train import thresholds
+from .spread import read_records
 from .waveforms import WaveformError, column, read_table
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -39,6 +39,14 @@ def save(figure, path, runs):
     figure.savefig(path, dpi=100)
 
 
+def finish(figure, axes, label, path, runs):
+    """Label and legend on the first of two panels sharing one axis, then save."""
+    axes[0].set_ylabel(label)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, path, runs)
+
+
 def model_run(build, corner):
     return os.path.join(build, f"model_{corner}", "spec", "model", corner)
 
@@ -55,11 +63,8 @@ def balance_charge(build, out):
         axis.set_title(f"{name}, injection in phase 2", fontsize=9)
         axis.set_xlabel("EL - ELCOM (mV)")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("balance charge (nC)")
-    axes[0].legend(fontsize=8)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, os.path.join(out, "balance_charge.png"),
-         "signoff sim signoff/jalstim.toml model at tt, ss_cold and ff_hot (engine blocks, extracted)")
+    finish(figure, axes, "balance charge (nC)", os.path.join(out, "balance_charge.png"),
+           "signoff sim signoff/jalstim.toml model at tt, ss_cold and ff_hot (engine blocks, extracted)")
 
 
 def residual_train(build, out):
@@ -81,20 +86,13 @@ def residual_train(build, out):
         axis.set_xlabel("time (ms)")
         axis.set_ylim(-12, 12)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("electrode charge (nC)")
-    axes[0].legend(fontsize=7)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    save(figure, os.path.join(out, "residual_train.png"),
-         "signoff sim signoff/jalstim.toml model --corner tt (whole circuit, extracted engine)")
+    finish(figure, axes, "electrode charge (nC)", os.path.join(out, "residual_train.png"),
+           "signoff sim signoff/jalstim.toml model --corner tt (whole circuit, extracted engine)")
 
 
 def engine_gm(build):
     path = os.path.join(build, "engine", "spec", "values.csv")
-    try:
-        with open(path, newline="") as handle:
-            values = [float(record["value"]) for record in csv.DictReader(handle) if record["row"] == "gm_mismatch"]
-    except (OSError, KeyError, ValueError) as error:
-        raise WaveformError(f"{path}: {error}") from None
+    values = [value for row, _, value in read_records(path) if row == "gm_mismatch"]
     if not values:
         raise WaveformError(f"{path}: no gm_mismatch values")
     return np.array(values)

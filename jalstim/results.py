@@ -4,11 +4,12 @@ signoff run and the rows of its configuration.
 Usage: python3 -m jalstim.results CONFIG.TOML VALUES.CSV RUN
 RUN names the run in the table's caption."""
 
-import csv
-import math
 import os
 import sys
 import tomllib
+
+from .spread import read_records
+from .waveforms import WaveformError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -35,17 +36,13 @@ def values(path):
     """Values by row and corner."""
     found = {}
     try:
-        with open(path, newline="") as handle:
-            for record in csv.DictReader(handle):
-                value = float(record["value"])
-                if not math.isfinite(value):
-                    raise ValueError(f"{value} in row {record['row']}")
-                corner = record["where"].split()[0]
-                found.setdefault(record["row"], {}).setdefault(corner, []).append(value)
-    except (OSError, KeyError, TypeError, ValueError, AttributeError, IndexError) as error:
-        raise ResultsError(f"{path}: {error}") from None
-    if not found:
-        raise ResultsError(f"{path}: no values")
+        for row, where, value in read_records(path):
+            corner = where.split()[0] if where.split() else ""
+            if not corner:
+                raise ResultsError(f"{path}: row {row} names no corner")
+            found.setdefault(row, {}).setdefault(corner, []).append(value)
+    except WaveformError as error:
+        raise ResultsError(str(error)) from None
     return found
 
 

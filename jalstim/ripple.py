@@ -7,19 +7,17 @@ import os
 import sys
 
 from jalstim import measure
-from jalstim.runs import deck, environment, finish, start
-from jalstim.waveforms import WaveformError, read_table
+from jalstim.runs import environment, simulate_all
+from jalstim.waveforms import WaveformError
 
 DECK = "benches/ripple.sp"
 GROUPS = (("200u", 2e-6), ("1m", 10e-6))
 MINUTES = 28
 
 
-def group_deck(root, header, netlist, label, iref):
-    text = deck(root, header, netlist, DECK, label, {"iref": iref})
-    if 'sim_args=["./sequencer"]' not in text:
-        raise WaveformError(f"{DECK}: no sequencer in the deck")
-    return text
+def runs():
+    """(name, deck, parameters, table) of each group."""
+    return [(label, DECK, {"iref": iref}, "ripple.dat") for label, iref in GROUPS]
 
 
 def main(argv):
@@ -33,27 +31,15 @@ def main(argv):
         return 2
     root = os.path.abspath(".")
 
-    try:
-        decks = [(label, group_deck(root, header, netlist, label, iref)) for label, iref in GROUPS]
-    except (WaveformError, OSError) as error:
-        print(f"ripple: {error}", file=sys.stderr)
-        return 1
-    runs = []
-    for label, text in decks:
-        where = os.path.join(folder, label)
-        runs.append((label, where, *start(root, where, text)))
-
+    tables, failures = simulate_all(root, header, netlist, folder, runs(), len(GROUPS), MINUTES)
     shifts = {}
-    failures = []
-    for label, where, process, log in runs:
+    for label, table in tables.items():
         try:
-            finish(process, log, where, MINUTES)
-            table = read_table(os.path.join(where, "ripple.dat"))
             shifts.update(measure.ripple_shifts_pct(table, labels=(label,)))
-        except (WaveformError, OSError) as error:
-            failures.append(f"ripple {label}: {error}")
+        except WaveformError as error:
+            failures.append(f"{label}: {error}")
     if failures:
-        print("\n".join(failures), file=sys.stderr)
+        print("\n".join(f"ripple {failure}" for failure in failures), file=sys.stderr)
         return 1
 
     print(f"shift_pct = {max(shifts.values()):.6g}")

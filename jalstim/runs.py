@@ -4,8 +4,9 @@ its own folder on one thread."""
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
-from .waveforms import WaveformError
+from .waveforms import WaveformError, read_table
 
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I | re.M)
 FAILED = re.compile(r"^\s*(error|fatal)\b\s*[^=\s]|timestep too small|aborted|unable to open", re.I)
@@ -80,3 +81,28 @@ def environment():
         return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
     except KeyError as missing:
         raise WaveformError(f"{missing.args[0]} is not set") from None
+
+
+def simulate(root, header, netlist, folder, run, minutes):
+    """One run, (name, deck, parameters, table), in FOLDER/NAME. Returns the
+    table that its deck wrote."""
+    name, path, parameters, table = run
+    where = os.path.join(folder, name)
+    process, log = start(root, where, deck(root, header, netlist, path, name, parameters))
+    finish(process, log, where, minutes)
+    return read_table(os.path.join(where, table))
+
+
+def simulate_all(root, header, netlist, folder, runs, workers, minutes):
+    """The runs, at most WORKERS at once in the given order. Returns their
+    tables by name and a line for each run that failed."""
+    tables = {}
+    failures = []
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(run[0], pool.submit(simulate, root, header, netlist, folder, run, minutes)) for run in runs]
+        for name, future in futures:
+            try:
+                tables[name] = future.result()
+            except (WaveformError, OSError) as error:
+                failures.append(f"{name}: {error}")
+    return tables, failures

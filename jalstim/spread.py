@@ -10,24 +10,32 @@ import sys
 from .waveforms import WaveformError
 
 
+def read_records(path):
+    """(row, where, value) of every line of a values.csv, in file order."""
+    records = []
+    try:
+        with open(path, newline="") as handle:
+            for record in csv.DictReader(handle):
+                try:
+                    value = float(record["value"])
+                    found = (record["row"], record["where"], value)
+                except (KeyError, TypeError, ValueError) as error:
+                    raise WaveformError(f"{path}: unreadable value in {record}") from error
+                if not math.isfinite(value) or None in found:
+                    raise WaveformError(f"{path}: value that is not a number in {record}")
+                records.append(found)
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    if not records:
+        raise WaveformError(f"{path}: no values")
+    return records
+
+
 def read_values(path):
     """Values by row name from one values.csv, in file order."""
     rows = {}
-    try:
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(handle)
-            for record in reader:
-                try:
-                    value = float(record["value"])
-                except (KeyError, TypeError, ValueError) as error:
-                    raise WaveformError(f"{path}: unreadable value in {record}") from error
-                if not math.isfinite(value):
-                    raise WaveformError(f"{path}: value that is not a number in {record}")
-                rows.setdefault(record["row"], []).append(value)
-    except OSError as error:
-        raise WaveformError(f"cannot read {path}: {error}") from error
-    if not rows:
-        raise WaveformError(f"{path}: no values")
+    for row, _, value in read_records(path):
+        rows.setdefault(row, []).append(value)
     return rows
 
 

@@ -25,8 +25,8 @@ def test_expand_fails_on_a_missing_include(tmp_path):
         runs.expand(".include benches/none.spice\n", str(tmp_path))
 
 
-def test_group_deck_sets_current_and_sequencer():
-    deck = ripple.group_deck(ROOT, "/h/header.spice", "/h/cells.spice", "1m", 10e-6)
+def test_deck_sets_current_and_sequencer():
+    deck = runs.deck(ROOT, "/h/header.spice", "/h/cells.spice", ripple.DECK, "1m", {"iref": 10e-6})
     lines = deck.splitlines()
     assert lines[0].endswith("(1m)")
     assert lines[1] == ".include /h/header.spice"
@@ -36,11 +36,23 @@ def test_group_deck_sets_current_and_sequencer():
     assert "$ROOT" not in deck
 
 
-def test_group_deck_needs_the_sequencer(tmp_path):
+def test_deck_needs_the_sequencer_at_the_project(tmp_path):
     (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "ripple.sp").write_text("title\n.param iref=2u\nr1 a 0 1\n")
+    (tmp_path / "benches" / "ripple.sp").write_text(
+        'title\n.param iref=2u\n.model s d_cosim sim_args=["/elsewhere/sequencer"]\n')
     with pytest.raises(WaveformError, match="sequencer"):
-        ripple.group_deck(str(tmp_path), "h", "n", "200u", 2e-6)
+        runs.deck(str(tmp_path), "h", "n", ripple.DECK, "200u", {"iref": 2e-6})
+
+
+def test_deck_needs_the_parameter_it_sets(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "ripple.sp").write_text("title\n.param vcm=1.75\nr1 a 0 1\n")
+    with pytest.raises(WaveformError, match="iref"):
+        runs.deck(str(tmp_path), "h", "n", ripple.DECK, "200u", {"iref": 2e-6})
+
+
+def test_groups_run_at_their_own_reference_currents():
+    assert [(name, parameters["iref"]) for name, _, parameters, _ in ripple.runs()] == [("200u", 2e-6), ("1m", 10e-6)]
 
 
 def run_fake(tmp_path, script):
@@ -67,3 +79,10 @@ def test_main_needs_signoff_environment():
                             capture_output=True, text=True)
     assert result.returncode == 2
     assert "SIGNOFF_HEADER" in result.stderr
+
+
+def test_simulate_all_lists_a_run_that_cannot_start(tmp_path):
+    tables, failures = runs.simulate_all(ROOT, "h", "n", str(tmp_path),
+                                         [("missing", "benches/none.sp", {}, "none.dat")], 1, 1)
+    assert tables == {}
+    assert len(failures) == 1 and failures[0].startswith("missing: ")
