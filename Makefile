@@ -69,10 +69,12 @@ mismatch:
 # build/long_train/result.txt, and the target fails if a residual passes 8 nC.
 LONG_FRAMES := 10000
 MISMATCH_VALUES := $(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv)
-long-train: rtl layout
-	@for values in $(MISMATCH_VALUES); do \
-		test -s $$values || { echo "long-train needs $$values: run make mismatch" >&2; exit 1; }; \
-	done
+
+# The mismatch runs take hours, so a target that reads them never starts them.
+$(MISMATCH_VALUES):
+	@echo "$@ is missing: run make mismatch" >&2; exit 1
+
+long-train: rtl layout $(MISMATCH_VALUES)
 	mkdir -p build/long_train
 	$(SIGNOFF) sim signoff/jalstim.toml model --corner tt --out build/long_train/model > build/long_train/model.log
 	$(SIGNOFF) sim signoff/jalstim.toml noise --corner tt --out build/long_train/noise > build/long_train/noise.log
@@ -85,10 +87,7 @@ long-train: rtl layout
 # samples and a picture of each drawn block, made into doc/plots/*.png. The
 # dead-zone distribution comes from the mismatch runs above.
 PLOT_CORNERS := tt ss_cold ff_hot
-plots: rtl layout
-	@for values in $(MISMATCH_VALUES); do \
-		test -s $$values || { echo "plots need $$values: run make mismatch" >&2; exit 1; }; \
-	done
+plots: rtl layout $(MISMATCH_VALUES)
 	mkdir -p build/plots
 	@set -e; for corner in $(PLOT_CORNERS); do \
 		echo "== model at $$corner"; \
