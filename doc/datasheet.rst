@@ -141,7 +141,9 @@ buffers from their schematics. Each cell is the worst value over the row's
 cases at that corner, or the range for a row with two bounds or mismatch
 samples, and the margin is the least distance to the limit over all corners.
 The logic and flow rows run once with no corner and stand in the tt column.
-model_agreement compares the model with the whole circuit. The run ended in
+model_agreement compares the model with the whole circuit. The CI run of
+56dd24e, which only merges helper code, gave the same values.csv line for
+line. The run ended in
 SIGNOFF PASS for jalstim and each drawn block, with all three faults of
 jalstim caught and the hold's own fault caught by its LVS.
 

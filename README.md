@@ -44,7 +44,10 @@ In the whole CI run of commit 81297bd (a clean clone with an empty HOME, 22
 minutes 36 seconds of wall time on 8 cores and 147 CPU minutes) every row of
 the specification was met at every corner that it names, on the whole
 circuit with the subtractor, comparator and hold extracted from their
-layouts. The worst figures were a residual of 1.37 nC (ff_hot, 8 nC limit),
+layouts. A second whole CI run, of 56dd24e, which only merges helper code,
+gave the same values.csv line for line in 25 minutes 45 seconds and 166 CPU
+minutes, so the run time depends on the machine's load and is close to the
+30-minute aim. The worst figures were a residual of 1.37 nC (ff_hot, 8 nC limit),
 a balance transconductance of 1.77 to 1.98 uA/mV, dead-zone thresholds of
 12.1 to 15.9 mV over 30 mismatch samples, a ripple shift of 0.093%, a droop of
 1.95%, 10.0 uW of balance-path power and a model within 0.022 nC of the
