@@ -118,7 +118,15 @@ signoff: rtl layout
 		$(SIGNOFF) run $$config; \
 	done
 
-test: unit signoff
+# The open items are printed at the end of every run, failed or passed.
+test:
+	@status=0; \
+	$(MAKE) --no-print-directory unit signoff || status=$$?; \
+	printf '\n== Open items (signoff/pending)\n'; \
+	if [ ! -f signoff/pending ]; then echo "signoff/pending is missing" >&2; status=1; \
+	elif [ -s signoff/pending ]; then cat signoff/pending; \
+	else echo "none"; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ jalstim balance current droop over the hold
 * injection in phase 2, 1 mA. The first frame of each pair follows power-up or
 * another case, so only the second is measured. -18 mV lies just outside the
 * dead zone and gives the smallest balance current.
-.param vcm=1.75 trst=22u
+.param vcm=1.75 trst=2u
 * Gear integration, because the trapezoidal rule rings on the probe currents
 * from one time step to the next.
 .option method=gear
@@ -12,6 +12,7 @@ vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}
 iiref vddh_n iref_n dc 10u
 vbal balen 0 {vdd}
+vrstn rstn 0 {vdd}
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0 225u 0 225.1u 1 925u 1 925.1u 0 1225u 0 1225.1u 1 1925u 1
 + 1925.1u 0 2225u 0 2225.1u 1 2925u 1 2925.1u 0 3225u 0 3225.1u 1 3925u 1 3925.1u 0 4225u 0
 + 4225.1u 1 4925u 1 4925.1u 0)

@@ -1,11 +1,12 @@
 jalstim power of the balance path
 * Frame 0 with the balance acting at +50 mV, frame 1 idle inside the dead zone.
-.param vcm=1.75 trst=22u
+.param vcm=1.75 trst=2u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}
 iiref vddh_n iref_n dc 10u
 vbal balen 0 {vdd}
+vrstn rstn 0 {vdd}
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0 225u 0 225.1u 1 925u 1 925.1u 0)
 vdv dv_node 0 pwl(0 0.05 224.9u 0.05 225u 0)
 

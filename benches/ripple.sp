@@ -5,7 +5,7 @@ jalstim balance charge under ripple on the core rail
 * of the injecting phase. The bal_en low frame carries ripple through both
 * phases only, since it samples nothing that is used, and is the reference for
 * either sign. jalstim/ripple.py runs the 2 uA and 10 uA groups side by side.
-.param vcm=1.75 trst=22u iref=2u
+.param vcm=1.75 trst=2u iref=2u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_s 0 {vdd}
@@ -18,6 +18,7 @@ vmid4 vdd_m1 vdd_m2 pulse(0 -0.025 4024u 1n 1n 97u 1 1)
 vmid5 vdd_m2 vdd_r pulse(0 -0.025 5024u 1n 1n 157u 1 1)
 iiref vddh_n iref_n dc {iref}
 vbal balen 0 pwl(0 0 525u 0 525.01u {vdd} 2525u {vdd} 2525.01u 0 3525u 0 3525.01u {vdd})
+vrstn rstn 0 {vdd}
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0 225u 0 225.1u 1 925u 1 925.1u 0 1225u 0 1225.1u 1 1925u 1
 + 1925.1u 0 2225u 0 2225.1u 1 2925u 1 2925.1u 0 3225u 0 3225.1u 1 3925u 1 3925.1u 0 4225u 0 4225.1u
 + 1 4925u 1 4925.1u 0)

@@ -2,12 +2,13 @@ jalstim charge outside the phases at power-up and in a core rail dip
 * VDDH rises first and VDD 50 us later. In frame 0 VDD drops to 0 for 20 us
 * during phase 1, and two more frames show how much of the unbalanced charge
 * the balance removes.
-.param vcm=1.75 trst=92u
+.param vcm=1.75 trst=72u
 
 vsup_src vddh_s 0 pwl(0 0 10u {vddh})
 vdd_src vdd_r 0 pwl(0 0 50u 0 60u {vdd} 145u {vdd} 145.1u 0 165u 0 165.1u {vdd})
 iiref vddh_n iref_n dc 10u
 vbal balen 0 {vdd}
+vrstn rstn 0 {vdd}
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0)
 vdv dv_node 0 0
 

@@ -1,11 +1,12 @@
 jalstim six-cycle train from an electrode offset
-.param istim=1m offset=0.1 vcm=1.75 trst=22u
+.param istim=1m offset=0.1 vcm=1.75 trst=2u
 .param t0=25u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}
 iiref vddh_n iref_n dc {istim/100}
 vbal balen 0 {vdd}
+vrstn rstn 0 {vdd}
 vpre pre_ctl 0 pwl(0 1 20u 1 20.1u 0)
 vdv dv_node 0 {offset}
 

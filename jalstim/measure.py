@@ -357,6 +357,46 @@ def dip_residual_nc(table, frames_after=2):
     return charge_after_nc(table, need_frames(found, dipped[0] + frames_after + 1)[-1])
 
 
+def sag_residual_nc(table, frames_after=2, recovered=0.98):
+    """Residual charge after the given number of whole frames that start once
+    the core rail is back from its sag, magnitude. The rail has sagged where
+    v(vdd_ip) lies under `recovered` times its value at the start of the
+    record, and it is back after the last such sample."""
+    time = column(table, "time")
+    rail = column(table, "v(vdd_ip)")
+    nominal = float(rail[0])
+    if nominal <= 0:
+        raise WaveformError("the core rail starts at 0 V, so no sag can be told from a power-up")
+    low = np.nonzero(rail < recovered * nominal)[0]
+    if low.size == 0:
+        raise WaveformError("no sag of the core rail in the record")
+    if low[-1] == rail.size - 1:
+        raise WaveformError("the core rail has not recovered by the end of the record")
+    back = float(time[low[-1] + 1])
+    later = [frame for frame in frames(table) if frame.phase1[0] > back]
+    if len(later) < frames_after:
+        raise WaveformError(f"{len(later)} whole frames after the rail recovered, {frames_after} needed")
+    return charge_after_nc(table, later[frames_after - 1])
+
+
+def reset_residual_nc(table, frames_after=2):
+    """Largest residual charge a given number of frames after each frame whose
+    phase 1 sees the controller's reset (v(rstn) low), magnitude."""
+    time = column(table, "time")
+    request = column(table, "v(rstn)")
+    level = 0.5 * float(request.max())
+    found = frames(table)
+    reset = []
+    for index, frame in enumerate(found):
+        inside = (time >= frame.phase1[0]) & (time <= frame.phase1[1])
+        if inside.any() and float(request[inside].min()) < level:
+            reset.append(index)
+    if not reset:
+        raise WaveformError("no frame with the reset asserted in phase 1")
+    return max(charge_after_nc(table, need_frames(found, index + frames_after + 1)[-1])
+               for index in reset)
+
+
 def thresholds_mv(table, resolution_mv=0.15):
     """Dead-zone thresholds from a table of single-frame trials: the electrode
     difference of each trial and UP, DN and the core rail when the sequencer

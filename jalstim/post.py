@@ -65,13 +65,22 @@ def startup(table):
             ("dip_residual_nc", measure.dip_residual_nc(table))]
 
 
+def sag(table):
+    return [("dc_charge_nc", measure.charge_outside_phases_nc(table)),
+            ("residual_nc", measure.sag_residual_nc(table))]
+
+
+def reset(table):
+    return [("residual_nc", measure.reset_residual_nc(table))]
+
+
 def deadzone(table):
     upper, lower = measure.thresholds_mv(table)
     return [("upper_mv", upper), ("lower_mv", lower)]
 
 
 BENCHES = {function.__name__: function
-           for function in (train, stim, gm, droop, power, startup, deadzone)}
+           for function in (train, stim, gm, droop, power, startup, sag, reset, deadzone)}
 
 
 def main(argv):

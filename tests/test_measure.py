@@ -498,6 +498,115 @@ def test_dip_residual_needs_the_rail():
         measure.dip_residual_nc(record([plain(0.2)] * 3))
 
 
+# CORE RAIL SAG
+
+def sagged_rail(first_frame, back_frame, back_at=30e-6, level=0.9):
+    """The rail at VDD, down to level from 200 us into first_frame, and back
+    at back_at into back_frame."""
+    def extra(time):
+        rail = np.full_like(time, VDD)
+        start = 25e-6 + first_frame * 1e-3 + 200e-6
+        back = 25e-6 + back_frame * 1e-3 + back_at
+        rail[(time >= start) & (time < back)] = level
+        return {"v(vdd_ip)": rail}
+    return extra
+
+
+def sag_record(differences, first_frame=1, back_frame=3, **keys):
+    return record([plain(difference) for difference in differences],
+                  extra=sagged_rail(first_frame, back_frame, **keys))
+
+
+@pytest.mark.parametrize("last", [0.03, -0.03])
+def test_sag_residual_two_frames_after_recovery(last):
+    table = sag_record([0.0, 0.1, 0.2, 0.05, last, 0.3])
+    assert measure.sag_residual_nc(table) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_sag_recovered_in_a_phase_skips_that_frame():
+    table = sag_record([0.0, 0.1, 0.2, 0.05, 0.03, 0.07, 0.3], back_at=50e-6)
+    assert measure.sag_residual_nc(table) == pytest.approx(7.0, rel=1e-6)
+
+
+def test_sag_residual_needs_the_later_frames():
+    with pytest.raises(WaveformError, match="needed"):
+        measure.sag_residual_nc(sag_record([0.0, 0.1, 0.2, 0.05]))
+
+
+def test_sag_residual_needs_a_sag():
+    table = record([plain(0.2)] * 4, extra=lambda time: {"v(vdd_ip)": np.full_like(time, VDD)})
+    with pytest.raises(WaveformError, match="no sag"):
+        measure.sag_residual_nc(table)
+
+
+def test_sag_residual_needs_the_recovery():
+    table = sag_record([0.0, 0.1, 0.2, 0.05, 0.03], back_frame=9)
+    with pytest.raises(WaveformError, match="not recovered"):
+        measure.sag_residual_nc(table)
+
+
+def test_sag_residual_needs_the_rail():
+    with pytest.raises(WaveformError, match="missing"):
+        measure.sag_residual_nc(record([plain(0.2)] * 4))
+
+
+def test_post_sag_prints_both_figures(tmp_path):
+    table = sag_record([0.0, 0.1, 0.2, 0.05, 0.04, 0.3])
+    time = table["time"]
+    table["i(vel)"] = table["i(vel)"] + np.where((time >= 1500e-6) & (time < 1700e-6), 5e-6, 0.0)
+    write(table, tmp_path / "sag.dat")
+    figures = figures_of(run_post("sag", tmp_path))
+    assert float(figures["dc_charge_nc"]) == pytest.approx(1.0, rel=1e-2)
+    assert float(figures["residual_nc"]) == pytest.approx(4.0, rel=1e-4)
+
+
+# CONTROLLER RESET
+
+def reset_request(frames_low, start=60e-6, length=17e-6):
+    """rst_n high, and low for length from start into each frame listed."""
+    def extra(time):
+        request = np.full_like(time, VDD)
+        for frame in frames_low:
+            begin = 25e-6 + frame * 1e-3 + start
+            request[(time >= begin) & (time < begin + length)] = 0.0
+        return {"v(rstn)": request}
+    return extra
+
+
+def test_reset_residual_two_frames_after():
+    table = record([plain(d) for d in (0.0, 0.2, 0.05, 0.02, 0.3)], extra=reset_request([1]))
+    assert measure.reset_residual_nc(table) == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("third,fourth,worst", [(0.02, -0.06, 6.0), (-0.06, 0.02, 6.0)])
+def test_reset_residual_takes_the_worse_reset(third, fourth, worst):
+    table = record([plain(d) for d in (0.0, 0.2, 0.05, third, fourth)], extra=reset_request([1, 2]))
+    assert measure.reset_residual_nc(table) == pytest.approx(worst, rel=1e-6)
+
+
+def test_reset_outside_phase_one_is_not_counted():
+    table = record([plain(d) for d in (0.0, 0.2, 0.05, 0.02)], extra=reset_request([1], start=300e-6))
+    with pytest.raises(WaveformError, match="no frame"):
+        measure.reset_residual_nc(table)
+
+
+def test_reset_residual_needs_the_later_frames():
+    table = record([plain(d) for d in (0.0, 0.2, 0.05)], extra=reset_request([1]))
+    with pytest.raises(WaveformError, match="needed"):
+        measure.reset_residual_nc(table)
+
+
+def test_reset_residual_needs_the_request():
+    with pytest.raises(WaveformError, match="missing"):
+        measure.reset_residual_nc(record([plain(0.2)] * 4))
+
+
+def test_post_reset_fails_on_a_garbled_table(tmp_path):
+    (tmp_path / "reset.dat").write_text("time v(rstn)\n0 1.8\n1e-6 x\n")
+    result = run_post("reset", tmp_path)
+    assert result.returncode == 1
+
+
 # DEAD ZONE
 
 VDD = 1.8
