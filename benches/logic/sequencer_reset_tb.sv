@@ -8,12 +8,12 @@ module sequencer_reset_tb;
     localparam int RESET_NS = 17000;       // in the high half of a clock period
     localparam int RELEASE_NS = 37000;
     localparam int CHECKED_NS = 25000;     // the first rising edge in reset
-    localparam int START_NS = 45000;       // the first rising edge after release
+    localparam int START_NS = 65000;       // the third rising edge after release
     localparam int FRAMES = 3;
     localparam int SHOWN = 50;
 
     // No initial values, so the sequencer starts from an unknown state.
-    logic clk, rst_n, bal_en, up, dn;
+    logic clk, por_n, rst_n, bal_en, up, dn;
     logic en, keep, rst, cmp, smp, ph1, ph2, inj;
 
     sequencer dut (.*);
@@ -55,8 +55,19 @@ module sequencer_reset_tb;
     end
 
     initial begin
-        #(RESET_NS) rst_n = 1'b0;
-        #(RELEASE_NS - RESET_NS) rst_n = 1'b1;
+        #(RESET_NS) por_n = 1'b0;
+        #(RELEASE_NS - RESET_NS) por_n = 1'b1;
+    end
+
+    // rst_n is unknown in power-up reset until the controller drives it. Its
+    // low pulse in frame 1 ends in tick 97, so frame 2 starts on time.
+    initial begin
+        advance_to(RESET_NS + TICK_NS);
+        rst_n = 1'b1;
+        advance_to(at(1, 40, TICK_NS / 4));
+        rst_n = 1'b0;
+        advance_to(at(1, 97, TICK_NS / 4));
+        rst_n = 1'b1;
     end
 
     // INPUTS
