@@ -246,15 +246,21 @@ module sequencer_tb;
         advance_to(at(FRAMES, 0, 1));
 
         // CONTROLLER RESET IN EVERY TICK
-        // Low for one tick, then for 20 to 119 ticks, from a quarter into each
-        // tick of the frame; the decision alternates between the phases.
+        // Low for one tick, then for 16 to 115 ticks, from a quarter into each
+        // tick of the frame; the decision alternates between the phases. A
+        // pulse of 16 ticks or more must always stop the frame.
         for (int tick = 0; tick < 100; tick++) begin
             for (int longer = 0; longer < 2; longer++) begin
-                wait_for_tick(0);
+                if (tick == 0 && !longer) wait_for_tick(0);
                 {up, dn} = tick % 2 ? 2'b01 : 2'b10;
                 if (tick > 0) wait_for_tick(tick);
                 #(TICK_NS / 4 - 1) rst_n = 1'b0;
-                #((longer ? 20 + tick : 1) * TICK_NS) rst_n = 1'b1;
+                #((longer ? 16 + tick : 1) * TICK_NS) rst_n = 1'b1;
+                wait_for_tick(0);
+                if (longer) begin
+                    checks++;
+                    if (!model_restart) fail("a long controller reset did not stop the frame");
+                end
             end
         end
 
