@@ -56,9 +56,10 @@ Pins
      - supply
      - Ground
 
-The sequencer (rtl/sequencer.sv) has the ports clk (100 kHz), rst_n (active
-low, asynchronous), bal_en (high by default), up and dn in, and en, keep, rst,
-cmp, smp, ph1, ph2 and inj out, which drive the EN_IN to INJ_IN pins above.
+The sequencer (rtl/sequencer.sv) has the ports clk (100 kHz), por_n (power-up
+reset, active low), rst_n (controller reset, active low), bal_en (high by
+default), up and dn in, and en, keep, rst, cmp, smp, ph1, ph2 and inj out,
+which drive the EN_IN to INJ_IN pins above. The ports are in this order.
 
 The frame
 ---------
@@ -99,8 +100,21 @@ One frame is 100 ticks of the 10 us clock.
      - Idle, ELCOM returned to VCM
 
 bal_en passes through the same two flops as the decision, so it acts on whole
-frames only. In reset, and until the first clock edge after it, every output
-is low.
+frames only. inj is registered and changes only at the edges where ph1 and ph2
+change.
+
+por_n acts at once. It clears every flop and holds every output low, keep
+included, and it is released through a two-flop reset synchroniser. With
+rst_n high, tick 0 of the first frame starts at the third rising clock edge
+after por_n rises, and every output stays low until then. rst_n passes through
+a two-flop synchroniser and never stops a frame in ticks 0 to 15. While its
+synchronised value is low, the sequencer stops at the next rising edge from
+the end of tick 15 on, and then waits with keep high and every other output
+low. Once stopped, it starts tick 0 again at the third rising edge after rst_n
+rises. A low pulse of rst_n whose synchronised value has ended before the end of
+tick 15 is ignored, and a pulse of 16 clock periods or more always stops the
+frame. If rst_n is low when por_n rises, the sequencer starts waiting at the
+third edge instead.
 
 Operating conditions
 --------------------

@@ -418,24 +418,64 @@ Sequencer and benches
   whole frames only.
 - **A node named ne.** ngspice read ``v(ne)`` in a wrdata list as the
   not-equal operator. The electrode's capacitor node is ncap.
-- **Sequencer testbench.** The self-checking bench (benches/logic) found no
-  fault in rtl/sequencer.sv. Two points it cannot settle are kept here. In
-  reset, and until the first clock edge after it, every output is low,
-  keep included, so ELCOM is not held at VCM in that window while every
-  switch is open. Loading the first synchroniser flop in every tick instead
-  of only at the end of tick 2 gives the same outputs, because the second
-  flop still samples it at the end of tick 3, so no bench can tell the two
-  apart.
-- **Sequencer flow.** The stock OpenROAD flow (jalstim/flow.py) gives 87
-  cells and 21 flops with no latch. Its setup slacks are set by the 2 ns
-  bound that flow/sequencer.sdc puts on the asynchronous inputs (dn to its
-  first flop), not by the 10 us clock, whose register-to-register slack is
-  about 4995 ns. Both corners are timed on the flow's one nominal RC
-  extraction, and the tightest figure, 0.238 ns of hold slack at the fast
-  corner, leaves room for that. A review of the RTL alongside the flow found
-  two hazards that no bench exercises, listed in signoff/pending: rst_n is
-  released with no reset synchroniser, and inj is combinational on the
-  synchroniser's flops, which load at the edge where ph1 rises.
+- **A controller reset cut a phase in half.** rst_n cleared the counter and
+  every output at once, so a reset in phase 1 ended the phase early, phase 2
+  never ran, and the electrode kept the charge of half a pulse. The sequencer
+  now has two resets. por_n, the power-up reset, still clears every flop at
+  once. rst_n, the controller's reset, passes through two flops, and its
+  synchronised value can stop the counter only from the end of tick 15, so a
+  frame that has started always completes both phases. The timing of both
+  releases is given in the datasheet (The frame).
+- **Reset released with no synchroniser.** rst_n cleared every flop directly,
+  so a release inside the recovery or removal window of an edge could take
+  the flops out of reset a cycle apart and misalign the first frame. por_n
+  now clears two flops that load a 1 on each rising edge, and the second one
+  clears the rest of the block, so every flop leaves reset on the same edge
+  and tick 0 starts at the third rising edge after the release. Only the two
+  reset synchronisers see por_n itself, and their second flops absorb a
+  release inside the window. The testbench releases both resets 3 ns, 1 ns
+  and 1 ps before an edge, at it and after it, and counts the edges to
+  tick 0.
+- **inj pulsed for a clock-to-Q skew.** inj was combinational on the
+  decision flops, which load at the edge where ph1 rises, so a decision that
+  changed from UP could give an inj pulse as long as the skew between the
+  flops. inj is now a flop, loaded from the values that the phase and
+  decision flops take at the same edge, and the routed netlist drives the
+  port from that flop through one output buffer. Note that Icarus gives a
+  combinational inj the same waveform, because it has no delays, so the
+  testbench's check that every inj edge falls on an edge of its phase
+  guards the timing but cannot tell the two structures apart.
+- **Reference model one edge early.** The testbench's model first shifted
+  its rst_n and por_n samples with an array pattern that named the array
+  itself. Icarus assigned it element by element, both samples took the new
+  value, and the model expected tick 0 one edge early. The samples are now
+  shifted one element at a time.
+- **Sequencer testbench.** The self-checking bench (benches/logic) follows a
+  reference model through 13 frames of decisions around the load edges, a
+  controller reset in every tick of a frame (for one tick and for 16 to 115
+  ticks), releases of both resets around an edge, a power-up reset in
+  phase 1 and a power-up with rst_n low. It counts the phases in pairs and
+  the edges from each release to tick 0. On 920095f ``signoff sim
+  signoff/jalstim.toml logic --corner tt`` gave failures = 0 and
+  unknown_outputs = 0. With tests/faults/synchroniser_tick_late.patch
+  applied to a copy of the tree the same command gave failures = 583, and
+  with tests/faults/reset_stops_any_tick.patch failures = 4658. Two points
+  the bench cannot settle are kept here. After por_n every output is low,
+  keep included, until tick 0, so ELCOM is not held at VCM in that window
+  while every switch is open. Loading the first synchroniser flop in every
+  tick instead of only at the end of tick 2 gives the same outputs, because
+  the second flop still samples it at the end of tick 3, so no bench can
+  tell the two apart.
+- **Sequencer flow.** On f5fc46e the stock OpenROAD flow (``signoff sim
+  signoff/jalstim.toml flow --corner tt``) gave 98 cells and 26 flops with
+  no latch after synthesis, and routed the block with no violation. The
+  setup slacks are still set by the 2 ns bound that flow/sequencer.sdc puts
+  on the asynchronous inputs (up to its first flop), 0.830 ns at the slow
+  corner and 1.665 ns at the fast one, and por_n is one of those inputs.
+  The tightest figure, 0.135 ns of hold slack at the fast corner, is now the
+  removal check from the reset synchroniser's second flop to the ph1 flop
+  (0.299 ns at the slow corner), as report_checks on the routed block
+  showed. Both corners are timed on the flow's one nominal RC extraction.
 
 Model
 -----
