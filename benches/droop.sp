@@ -3,7 +3,7 @@ jalstim balance current droop over the hold
 * injection in phase 2, 1 mA. The first frame of each pair follows power-up or
 * another case, so only the second is measured. -18 mV lies just outside the
 * dead zone and gives the smallest balance current.
-.param vcm=1.75 trst=2u
+.param vcm=1.75 trst=2u tframe=25u
 * Gear integration, because the trapezoidal rule rings on the probe currents
 * from one time step to the next.
 .option method=gear

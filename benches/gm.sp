@@ -2,7 +2,7 @@ jalstim balance transconductance at one electrode common mode
 * Frames at 200 uA then 1 mA: bal_en low at +50 mV, then bal_en high at
 * +25, +50, -25 and -50 mV. The preset sets each frame's difference during the
 * idle ticks of the frame before.
-.param vcm=1.75 trst=2u
+.param vcm=1.75 trst=2u tframe=25u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}

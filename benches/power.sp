@@ -1,6 +1,6 @@
 jalstim power of the balance path
 * Frame 0 with the balance acting at +50 mV, frame 1 idle inside the dead zone.
-.param vcm=1.75 trst=2u
+.param vcm=1.75 trst=2u tframe=25u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}

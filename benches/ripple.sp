@@ -5,7 +5,7 @@ jalstim balance charge under ripple on the core rail
 * of the injecting phase. The bal_en low frame carries ripple through both
 * phases only, since it samples nothing that is used, and is the reference for
 * either sign. jalstim/ripple.py runs the 2 uA and 10 uA groups side by side.
-.param vcm=1.75 trst=2u iref=2u
+.param vcm=1.75 trst=2u tframe=25u iref=2u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_s 0 {vdd}

@@ -2,7 +2,7 @@ jalstim charge outside the phases at power-up and in a core rail dip
 * VDDH rises first and VDD 50 us later. In frame 0 VDD drops to 0 for 20 us
 * during phase 1, and two more frames show how much of the unbalanced charge
 * the balance removes.
-.param vcm=1.75 trst=72u
+.param vcm=1.75 trst=72u tframe=95u
 
 vsup_src vddh_s 0 pwl(0 0 10u {vddh})
 vdd_src vdd_r 0 pwl(0 0 50u 0 60u {vdd} 145u {vdd} 145.1u 0 165u 0 165.1u {vdd})
@@ -14,6 +14,11 @@ vdv dv_node 0 0
 
 .include benches/fixture.spice
 .include benches/sequencer.spice
+
+* Every clock edge is guarded, because the supplies move outside the frame's
+* own ticks.
+vguard_all guard_all 0 pwl(0 1 4.98u 0 5u 1) r=0
+rguard_all guard_all 0 1k
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)

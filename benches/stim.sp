@@ -1,5 +1,5 @@
 jalstim phase charge at zero offset
-.param istim=1m vcm=1.75 trst=2u
+.param istim=1m vcm=1.75 trst=2u tframe=25u
 
 vsup_src vddh_s 0 {vddh}
 vdd_src vdd_r 0 {vdd}

@@ -1,5 +1,5 @@
 jalstim six-cycle train from an electrode offset
-.param istim=1m offset=0.1 vcm=1.75 trst=2u
+.param istim=1m offset=0.1 vcm=1.75 trst=2u tframe=25u
 .param t0=25u
 
 vsup_src vddh_s 0 {vddh}
