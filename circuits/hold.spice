@@ -82,18 +82,36 @@ xbal49 bd hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=
 xbal50 bd hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
 
 * INJ STEP COMPENSATION
-* When inj closes the array drain rises from 0 V and the array gives up channel charge to the
-* hold node, about 33 mV at 0.31 uA and 41 mV at 3.9 uA. As INJB falls, the xcomp units form a
-* channel from the hold node, which takes back the part that grows with the gate voltage, and
-* xccomp takes back the rest. The drawn block adds about 34 fF from bd and 7 fF from INJB to
-* the hold node (contacts beside the long gates), so both are tuned on the extracted netlist.
-* Retune them whenever the copier unit, the hold capacitor or the layout changes.
-xcomp1 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp2 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp3 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp4 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp5 INJB hold INJB VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xccomp hold INJB sky130_fd_pr__cap_mim_m3_1 w=2.87 l=2.87   ; 18.6 fF, the part of the step that does not follow the gate voltage, tuned on the extracted layout
+* When inj closes the array drain rises from 0 V to the cascode's source level, and the array
+* gives up part of its channel charge and its drain overlap charge to the hold node. The xcomp
+* units take the same kinds of charge back through the same drain level. Their source and
+* drain sit on cx, which xsx samples from the copier diode's cascoded drain (the level of the
+* array drain at the held current) while smp is high, and which xpx pulls to 0 V when inj
+* closes. Neither VDDA nor the INJB swing reaches the hold node this way. The unit count is
+* tuned on the extracted netlist, so retune it whenever the copier unit, the hold capacitor or
+* the layout changes.
+xcomp1 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp2 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp3 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp4 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp5 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp6 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp7 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp8 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp9 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp10 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp11 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp12 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp13 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp14 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp15 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp16 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp17 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp18 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp19 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xcomp20 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+xsx dd SMP cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; narrow and long against leakage at 70 C
+xpx cx INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; as xsx
 
 * BALANCE CASCODE
 xcas cd VCASN bd VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 nf=50 ad=30 as=30 pd=224 ps=224   ; 50 units as fingers, array drain 0.44 V at 195 uA

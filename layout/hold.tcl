@@ -129,7 +129,7 @@ proc grounded {name p y} {
 
 set row_left 2.0
 set row_right [expr {[ux 18] + 6.0}]
-set rows {20.0 25.0 30.0 35.0}
+set rows {20.0 25.0 30.0 35.0 40.0}
 foreach y $rows {
     tap $row_left $row_right [expr {$y - 2.9}]
 }
@@ -166,25 +166,38 @@ rect metal1 [expr {$xiabs - 0.2}] 25.3 [expr {$xiabs + 0.2}] 25.7
 stack $xiabs 25.5
 
 # REPLICA AND STEP COMPENSATION
-# The top row holds the seven replica units (gate IPRE, drain rd) and the five compensation
-# units (gate hold, source and drain INJB), each group between dummies.
+# The fourth row holds the seven replica units (gate IPRE, drain rd) and nine compensation
+# units, the top row eleven more compensation units (gate hold, source and drain cx). Each
+# group lies between dummies.
+proc comp {name p y} {
+    unit $name $p $y
+    to_rail [expr {[ux $p] - 5.145}] $y
+    to_rail [expr {[ux $p] + 5.145}] $y
+}
+
 set y4 35.0
 dummy rdum0 0 $y4
 dummy rdum8 8 $y4
-dummy rdum12 12 $y4
 dummy rdum18 18 $y4
 for {set p 1} {$p <= 7} {incr p} {
     grounded rep$p $p $y4
 }
 drain_rail 0 7 $y4
 gate_bar 1 7 $y4
-for {set p 13} {$p <= 17} {incr p} {
-    unit comp$p $p $y4
-    to_rail [expr {[ux $p] - 5.145}] $y4
-    to_rail [expr {[ux $p] + 5.145}] $y4
+for {set p 9} {$p <= 17} {incr p} {
+    comp comp$p $p $y4
 }
-rect metal2 [expr {[ux 13] - 5.4}] [expr {$y4 - 1.95}] [expr {[ux 17] + 5.4}] [expr {$y4 - 1.45}]
-gate_bar 13 17 $y4
+rect metal2 [expr {[ux 9] - 5.4}] [expr {$y4 - 1.95}] [expr {[ux 17] + 5.4}] [expr {$y4 - 1.45}]
+gate_bar 9 17 $y4
+
+set y6 40.0
+dummy cdum0 0 $y6
+dummy cdum12 12 $y6
+for {set p 1} {$p <= 11} {incr p} {
+    comp ctop$p $p $y6
+}
+rect metal2 [expr {[ux 1] - 5.4}] [expr {$y6 - 1.95}] [expr {[ux 11] + 5.4}] [expr {$y6 - 1.45}]
+gate_bar 1 11 $y6
 
 # VERTICAL TRUNKS IN METAL3
 proc trunk {x y1 y2} {
@@ -197,7 +210,8 @@ set x_ipre [expr {[ux 2] + 2.5}]
 set x_rd [expr {[ux 3] + 2.5}]
 set x_bd1 [expr {[ux 12] + 1.0}]
 set x_bd2 [expr {[ux 14] + 1.0}]
-set x_injb [expr {[ux 15]}]
+set x_cx [expr {[ux 9] + 6.435}]
+set x_px 196.0
 set x_iabs [ux 9]
 set x_dd [expr {[ux 9] + 5.145}]
 
@@ -261,23 +275,33 @@ label_on SNK metal2 [expr {$x_injn + 4.0}] 7.8 [expr {$x_injn + 5.0}] 8.2
 rect metal1 [expr {$x_injn - 0.625}] 13.505 [expr {$x_injn + 0.625}] 13.735
 label_on INJ metal1 [expr {$x_injn - 0.6}] 13.505 [expr {$x_injn + 0.6}] 13.735
 rect metal1 [expr {$x_injp - 0.625}] 13.525 [expr {$x_injp + 0.625}] 13.755
-stack $x_injp 13.66
+label_on INJB metal1 [expr {$x_injp - 0.6}] 13.525 [expr {$x_injp + 0.6}] 13.755
 box values [expr {$x_injp - 0.9}] 14.25 [expr {$x_injp + 0.9}] 14.42
 paint mcon
 rect metal1 [expr {$x_injp - 0.96}] 14.19 [expr {$x_injp + 0.96}] 14.48
 label_on VDDA metal1 [expr {$x_injp - 0.9}] 14.19 [expr {$x_injp + 0.9}] 14.48
 
+# CX PULL-DOWN
+# Gate on INJ, source down to the tap strip, drain to the cx trunk below the device.
+device px sky130_fd_pr__nfet_g5v0d10v5 $x_px $y0 w 0.42 l 1 nf 1 guard 0 botc 0
+rect metal1 [expr {$x_px - 0.76}] 5.6 [expr {$x_px - 0.53}] 10.7
+rect metal1 [expr {$x_px + 0.53}] 9.4 [expr {$x_px + 0.76}] 10.7
+stack [expr {$x_px + 0.645}] 9.6
+rect metal1 [expr {$x_px - 0.1}] 11.3 [expr {$x_px + 0.1}] 13.735
+rect metal1 [expr {$x_px - 0.1}] 13.505 [expr {$x_injn - 0.5}] 13.735
+
 # TRUNKS
 # hold, from the array rows up to the hold line over the switches
-trunk $x_hold_l 20.3 40.0
-trunk $x_hold_r 20.3 40.0
+trunk $x_hold_l 20.3 45.0
+trunk $x_hold_r 20.3 45.0
 foreach y {20.0 25.0 30.0} {
     via2 $x_hold_l [expr {$y + 0.5}]
     via2 $x_hold_r [expr {$y + 0.5}]
 }
 via2 $x_hold_r 35.5
-via2 $x_hold_l 39.8
-via2 $x_hold_r 39.8
+via2 $x_hold_l 40.5
+via2 $x_hold_l 44.8
+via2 $x_hold_r 44.8
 # bd, from the three array rows down to the cascode
 foreach x [list $x_bd1 $x_bd2] {
     trunk $x 7.8 28.5
@@ -287,57 +311,64 @@ foreach x [list $x_bd1 $x_bd2] {
     }
 }
 # dd and IABS from the diode, IPRE and rd from the replica
-trunk $x_dd 7.8 22.9
+trunk $x_dd 7.8 44.2
 via2 $x_dd 8.0
-trunk $x_iabs 7.0 39.2
+trunk $x_iabs 7.0 44.2
 via2 $x_iabs 7.2
 label_on IABS metal3 [expr {$x_iabs - 0.2}] 36.0 [expr {$x_iabs + 0.2}] 37.0
-trunk $x_ipre 7.0 39.2
+trunk $x_ipre 7.0 44.2
 via2 $x_ipre 7.2
 via2 $x_ipre 35.5
 label_on IPRE metal3 [expr {$x_ipre - 0.2}] 36.0 [expr {$x_ipre + 0.2}] 37.0
 trunk $x_rd 7.8 33.5
 via2 $x_rd 8.0
 via2 $x_rd 33.3
-# INJB from the compensation units to the PMOS gate and the small capacitor
-trunk $x_injb 13.46 49.0
-via2 $x_injb 33.3
-rect metal3 $x_injb 13.46 [expr {$x_injp + 0.2}] 13.86
-label_on INJB metal3 [expr {$x_injb - 0.2}] 36.0 [expr {$x_injb + 0.2}] 37.0
+# cx, from both compensation rails up to its sample switch and down to its pull-down
+trunk $x_cx 33.1 44.2
+via2 $x_cx 33.3
+via2 $x_cx 38.3
+set x_cxd [expr {$x_px + 0.645}]
+trunk $x_cxd 9.4 33.5
+via2 $x_cxd 33.3
 
 # SWITCHES
-# Gates on top, columns down to the hold line (metal2, y 39.6 to 40.0) or to a trunk at y 39.0.
-set y5 41.0
+# Gates on top, columns down to the hold line (metal2, y 44.6 to 45.0) or to a trunk at y 44.0.
+# The cx sample switch sits on the dd and cx trunks and shares the gate line of smp.
+set y5 46.0
 set x_pre [expr {$x_ipre + 1.145}]
 set x_smp [expr {$x_iabs + 0.645}]
-set x_dum 120.0
+set x_sx [expr {$x_dd + 0.645}]
+set x_dum 125.0
 device pre sky130_fd_pr__nfet_g5v0d10v5 $x_pre $y5 w 0.42 l 2 nf 1 guard 0 botc 0
 device smp sky130_fd_pr__nfet_g5v0d10v5 $x_smp $y5 w 0.42 l 1 nf 1 guard 0 botc 0
+device sx sky130_fd_pr__nfet_g5v0d10v5 $x_sx $y5 w 0.42 l 1 nf 1 guard 0 botc 0
 device dum sky130_fd_pr__nfet_g5v0d10v5 $x_dum $y5 w 0.42 l 0.5 nf 1 guard 0 botc 0
-rect metal2 [expr {$x_hold_l - 0.2}] 39.6 [expr {$x_hold_r + 0.2}] 40.0
-label_on hold metal2 60.0 39.6 61.0 40.0 0
+rect metal2 [expr {$x_hold_l - 0.2}] 44.6 [expr {$x_hold_r + 0.2}] 45.0
+label_on hold metal2 60.0 44.6 61.0 45.0 0
 
 proc switch_column {x net} {
     if {$net eq "hold"} {
-        rect metal1 [expr {$x - 0.115}] 39.67 [expr {$x + 0.115}] 40.7
-        via1 $x 39.8
+        rect metal1 [expr {$x - 0.115}] 44.67 [expr {$x + 0.115}] 45.7
+        via1 $x 44.8
     } else {
-        rect metal1 [expr {$x - 0.115}] 38.87 [expr {$x + 0.115}] 40.7
-        via1 $x 39.0
+        rect metal1 [expr {$x - 0.115}] 43.87 [expr {$x + 0.115}] 45.7
+        via1 $x 44.0
+        via2 $x 44.0
     }
 }
 switch_column [expr {$x_pre - 1.145}] IPRE
 switch_column [expr {$x_pre + 1.145}] hold
-via2 $x_ipre 39.0
 switch_column [expr {$x_smp - 0.645}] IABS
 switch_column [expr {$x_smp + 0.645}] hold
-via2 $x_iabs 39.0
+switch_column [expr {$x_sx - 0.645}] dd
+switch_column [expr {$x_sx + 0.645}] cx
 switch_column [expr {$x_dum - 0.395}] hold
 switch_column [expr {$x_dum + 0.395}] hold
-label_on RST metal1 [expr {$x_pre - 0.9}] 41.215 [expr {$x_pre + 0.9}] 41.445
-label_on SMP metal1 [expr {$x_smp - 0.4}] 41.215 [expr {$x_smp + 0.4}] 41.445
-label_on SMPB metal1 [expr {$x_dum - 0.15}] 41.215 [expr {$x_dum + 0.15}] 41.445
-tap 2.0 185.0 43.2
+rect metal1 $x_smp 46.215 $x_sx 46.445
+label_on RST metal1 [expr {$x_pre - 0.9}] 46.215 [expr {$x_pre + 0.9}] 46.445
+label_on SMP metal1 [expr {$x_smp - 0.4}] 46.215 [expr {$x_smp + 0.4}] 46.445
+label_on SMPB metal1 [expr {$x_dum - 0.15}] 46.215 [expr {$x_dum + 0.15}] 46.445
+tap 2.0 185.0 48.2
 
 # HOLD CAPACITOR
 # Four 1 pF units, the left two mirrored so that every bottom-plate contact strip lies on an
@@ -353,8 +384,8 @@ proc mim {name x y flip} {
 }
 set cx1 60.0
 set cx2 85.5
-set cy1 60.0
-set cy2 84.0
+set cy1 65.0
+set cy2 89.0
 mim cap1 $cx1 $cy1 1
 mim cap2 $cx2 $cy1 0
 mim cap3 $cx1 $cy2 1
@@ -364,9 +395,9 @@ foreach cy [list $cy1 $cy2] {
     rect metal3 72.0 [expr {$cy - 11.3}] 73.5 [expr {$cy + 11.3}]
 }
 foreach cx [list 60.0 86.0] {
-    rect metal4 [expr {$cx - 1.0}] 70.0 [expr {$cx + 1.0}] 74.0
+    rect metal4 [expr {$cx - 1.0}] 75.0 [expr {$cx + 1.0}] 79.0
 }
-rect metal3 47.97 71.3 97.53 72.7
+rect metal3 47.97 76.3 97.53 77.7
 
 proc tap_v {x y1 y2} {
     rect mvpsd [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
@@ -382,31 +413,20 @@ proc ring {x1 y1 x2 y2} {
     tap_v [expr {$x1 + 0.3}] $y1 $y2
     tap_v [expr {$x2 - 0.3}] $y1 $y2
 }
-ring 44.0 45.5 100.0 98.5
-rect metal1 45.0 43.05 46.0 45.95
-rect metal3 44.0 55.0 48.0 58.0
-stack 44.3 56.5
+ring 44.0 50.5 100.0 103.5
+rect metal1 45.0 48.05 46.0 50.95
+rect metal3 44.0 60.0 48.0 63.0
+stack 44.3 61.5
 
 # top plates to the hold line
-rect metal4 59.0 45.0 61.0 49.5
-via3 60.0 45.6
-via2 60.0 45.6
-rect metal3 59.7 45.3 60.3 45.9
-rect metal2 59.8 39.6 60.2 45.8
-
-# STEP COMPENSATION CAPACITOR
-# Bottom plate on the INJB trunk, top plate to the hold line, in a ring of its own.
-device ccomp sky130_fd_pr__cap_mim_m3_1 $x_injb 47.5 w 2.87 l 2.87
-rect metal4 171.8 47.0 176.2 47.5
-via3 172.2 47.25
-via2 172.2 47.25
-rect metal3 171.9 46.95 172.5 47.55
-rect metal2 172.0 39.6 172.4 47.45
-ring 168.0 44.0 184.0 52.0
-rect metal1 168.155 43.05 169.5 44.3
+rect metal4 59.0 50.0 61.0 54.5
+via3 60.0 50.6
+via2 60.0 50.6
+rect metal3 59.7 50.3 60.3 50.9
+rect metal2 59.8 44.6 60.2 50.8
 
 # SUBSTRATE
-rect metal1 2.0 5.4 3.0 43.4
+rect metal1 2.0 5.4 3.0 48.4
 label_on VSS metal1 2.0 10.0 3.0 11.0
 
 save hold
