@@ -83,33 +83,32 @@ xbal50 bd hold VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=
 
 * INJ STEP COMPENSATION
 * When inj closes the array drain rises from 0 V to the cascode's source level, and the array
-* gives up part of its channel charge and its drain overlap charge to the hold node. The xcomp
-* units take the same kinds of charge back through the same drain level. Their source and
-* drain sit on cx, which xsx samples from the copier diode's cascoded drain (the level of the
-* array drain at the held current) while smp is high, and which xpx pulls to 0 V when inj
-* closes. Neither VDDA nor the INJB swing reaches the hold node this way. The unit count is
-* tuned on the extracted netlist, so retune it whenever the copier unit, the hold capacitor or
-* the layout changes.
-xcomp1 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp2 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp3 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp4 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp5 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp6 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp7 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp8 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp9 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp10 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp11 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp12 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp13 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp14 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp15 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp16 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp17 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp18 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp19 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
-xcomp20 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit
+* gives up part of its channel charge and its drain overlap charge onto the hold node. The
+* xcomp units take the same kinds of charge back over the same drain swing. xsx samples the
+* copier diode's cascoded drain onto cx while smp is high, which is the array drain level at
+* the held current, and xpx pulls cx to 0 V when inj closes. VDDA reaches the hold node only
+* through switch edges. The unit count is tuned on the extracted netlist, so retune it when
+* the copier unit, the cascodes or the layout change.
+xcomp1 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp2 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp3 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp4 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp5 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp6 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp7 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp8 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp9 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp10 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp11 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp12 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp13 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp14 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp15 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp16 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp17 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp18 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp19 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
+xcomp20 cx hold cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.7 l=10 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   ; copier unit, so its channel charge follows the array's
 xsx dd SMP cx VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; narrow and long against leakage at 70 C
 xpx cx INJ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; as xsx
 

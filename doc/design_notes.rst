@@ -149,10 +149,9 @@ Hold
 - **Inj step of 1.5 to 2.4%.** When inj closes, the balance drain leaves 0 V
   and the array moves from triode to saturation, giving up about a third of
   its channel charge onto the hold node, more than the overlap capacitance
-  alone. An NMOS with its gate on the hold node and source and drain on INJB
-  takes that charge back as INJB falls, leaving 0.1 to 0.3% at tt
-  (hold_block). Its area
-  follows the array's and must be resized with the balance unit.
+  alone. Copier units with their gate on the hold node take that charge back
+  (their present drive is in the entry on the step compensation and VDDA). Their area follows the
+  array's and must be resized with the balance unit.
 - **Balance unit too close to threshold.** A W 0.42 L 1.2 unit ran at
   Vov 0.10 V at 0.31 uA. L 2.8 gives 0.19 V.
 - **nf does not copy a unit.** A single W 21 nf 50 balance device drew 5 to
@@ -183,23 +182,82 @@ Hold
   with V - Vth. xcomp alone left +1.3% and -1.9%. Five xcomp units and an
   18.6 fF MIM (xccomp) from the hold node to INJB share the cancellation. What
   remains follows VDDA, through the swing of xccomp, and the cap corner, -2.9%
-  to +3.4% on the schematic (hold_block).
+  to +3.4% on the schematic (hold_block). Both parts were later replaced
+  (entry on the step compensation and VDDA).
 - **Step follows VCASN.** Raising VCASN from 1.5 to 1.75 V (IREF 2 to 10 uA)
-  adds +1.4 to +2.4% at 0.78 to 1.95 uA, because the array runs in triode at
-  those currents and its released charge follows the drain swing. It is kept
-  as it is and counted in the droop and gm figures.
+  added +1.4 to +2.4% at 0.78 to 1.95 uA, because the array runs in triode at
+  those currents and its released charge follows the drain swing. Since the
+  compensation swings over the same drain level, the same change
+  moves the extracted hold's copy error by -1.4 to +0.9% at tt (``signoff sim
+  signoff/hold.toml hold_block --corner tt --at vcasn=1.75`` against the
+  ``--corner tt`` run, commit 5d3f406).
 - **-16 mV inside the dead zone at ff_hot.** At 70 C and 5.5 V the droop
   bench's smallest case did not inject and the run was void. The smallest
   case of the droop and engine benches is -18 mV.
 - **Extraction moved the step by -1.9% at 0.31 uA.** Contacts beside the long
   gates add 34 fF from bd and 7 fF from INJB onto the hold node. xccomp was
-  cut from 21.4 to 18.6 fF on the extracted netlist, so the schematic reads
+  cut from 21.4 to 18.6 fF on the extracted netlist, so the schematic read
   about 1.5 to 2% high and the extracted hold is the one that is signed off.
+  In the present layout the wiring adds 34 fF from bd and 17 fF from cx, and
+  the compensation's unit count was chosen on the extracted netlist.
 - **Layout script.** The kit's via procedures read the box in internal units,
   so the script switches units around each call. A stale hold.mag in
   build/layout broke the GDS output, so the script deletes it first. DRC
   found metal1 spacing at the PMOS gate via and at a ring connector, and
   metal3 minimum area in the via2 and via3 stacks.
+- **Step compensation followed VDDA.** The xcomp units and xccomp were driven
+  by INJB, whose swing is VDDA, while the step that they cancel does not follow
+  VDDA. The extracted hold read 3.56% at 0.31 uA (3.28% at 0.78 uA) at ff,
+  70 C and VDDA 4.5 V against its own 3% (``signoff sim signoff/hold.toml
+  hold_block --corner ff_hot --at vddh=4.5``, commit 69a8732), and the
+  compensation moved the 0.31 uA figure by about -3% per volt of VDDA at both
+  ff and ss. Removing only the VDDA term would not have been enough, because
+  the MIM's share of the cancellation follows neither the cap corner nor the
+  array drain level, and the VDDA term had been hiding part of the spread
+  between ss and ff. The compensation is now 20 copier units with their source
+  and drain on a node cx. A switch on SMP (xsx) samples the copier diode's
+  cascoded drain onto cx, which is the level that the array drain takes at the
+  held current, and a switch on INJ (xpx) pulls cx to 0 V when inj closes. The
+  units then take back charge over the same drain swing as the array, in
+  saturation at small currents and in triode at large ones, and INJB only
+  drives the inj switch. No static current is added.
+- **Results of the new compensation.** On the extracted hold the copy error at
+  0.31 uA is 1.04% at tt, 0.92% at ss_cold, 1.15% at ff_hot and 1.15% at ff,
+  70 C and VDDA 4.5 V (``signoff run signoff/hold.toml``, rows
+  copy_error_small and copy_error_small_low_supply, commit 5d3f406). The
+  other test currents (0.78 to 3.9 uA) stay within 0.93% at the three
+  corners, the lane that holds 3.9 uA in the first frame within 1.33%, the
+  first frame within 0.39% of a settled one, and the leak with inj open at
+  70 C is unchanged at 0.25 nA. At ff the 0.31 uA figure is the same at VDDA
+  4.5 and 5.5 V, and at ss, 0 C it reads 0.92 and 0.86% (``signoff sim
+  signoff/hold.toml hold_block --corner ss_cold --at vddh=5.5``). On the
+  schematic the six crossings give 1.33 to 1.92% at 0.31 uA, the largest at
+  ff, 70 C and 4.5 V (``make crossings CROSSING_BENCHES=hold_block``, commit
+  5d3f406).
+- **Whole circuit with the new hold.** The droop at ff, 70 C, VDD 1.62 V and
+  VDDH 4.5 V went from 3.48 to 0.64% (``signoff sim signoff/jalstim.toml droop
+  --corner ff_hot --at temp=70 --at vdd=1.62 --at vddh=4.5``, commits 69a8732
+  and 5d3f406). The engine bench at tt gave a balance gm of 1.954 uA/mV
+  (1.855 to 2.056 uA/mV over its 30 mismatch samples) and a first-frame error
+  of 0.063% (``signoff sim signoff/jalstim.toml engine --corner tt``), and the
+  power bench 9.998 uW (``signoff sim signoff/jalstim.toml power --corner
+  tt``), both at 5d3f406.
+- **Cost of the sampled level.** cx floats between the smp fall and the inj
+  edge, and its coupling to the hold node (the units' gate charge and 17 fF of
+  wiring) passes on the charge that xsx injects at the smp fall and the drift
+  of cx, which is why the 0.31 uA figure is negative at every corner. The
+  first frame after power-up also reads up to 0.4% further from a settled one
+  than before (hold_block), because cx starts each frame at 0 V and is charged
+  from dd in tick 1.
+- **A halved hold capacitor no longer shows in the droop.** Both the step and
+  its compensation are charges on the hold node, so they scale together with
+  it. With two of the four 1 pF units left out (the planted fault
+  hold_cap_halved, after ``make layout`` on a patched copy of 5d3f406),
+  the droop at ff, 70 C, VDD 1.62 V and VDDH 4.5 V read 0.97% (``signoff sim
+  signoff/jalstim.toml droop --corner ff_hot --at temp=70 --at vdd=1.62 --at
+  vddh=4.5``), under droop_low_supply's 5%, and hold_block read 1.01% at tt and
+  0.68% at ss_cold (``signoff sim signoff/hold.toml hold_block --corner tt``
+  and ``--corner ss_cold`` on the same copy).
 
 Mismatch runs
 -------------
