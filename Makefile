@@ -38,7 +38,7 @@ sim: rtl layout
 	$(SIGNOFF) sim signoff/jalstim.toml train --corner tt --at istim=1e-3 --at offset=0.1
 
 # BLOCK BENCHES
-BLOCK_BENCHES := hbridge_block lsup_block vddok_block subtractor_block deadzone_block hold_block
+BLOCK_BENCHES := hbridge_block lsup_block vddok_block sag_block subtractor_block deadzone_block hold_block
 CORNER ?= tt
 blocks:
 	@set -e; for bench in $(BLOCK_BENCHES); do \

@@ -1,21 +1,54 @@
 .subckt vddok VDD OFF VDDH VSS
 
-* SUPPLY DETECTOR
-* Two long PMOS diodes limit the pull-up of DET to nanoamperes while VDD is up.
-xdia1 N1 N1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long diode, nanoamperes from VDDH
-xdia2 N2 N2 N1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long diode, nanoamperes from VDDH
-xdetp DET VDD N2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, keeps the detector current at nanoamperes
-xdetn DET VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so DET trips near 1 V
+* REFERENCE BRANCH
+* The native device has its gate on its source, so it sinks a current that
+* does not follow VDD or VDDH. REF sits one thin PMOS drop under VDD.
+xref REF REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; mirror input, one PMOS drop under VDD
+xsrc REF VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; zero-Vgs native, 0.2 nA at ss and 0 C to 9 nA at ff and 70 C
+
+* DETECTOR
+* LOW falls once xsense outruns the mirror, which needs VDD above a thin PMOS
+* drop plus a thick NMOS drop. The native current is low where thresholds are
+* high (ss, 0 C) and high where they are low (ff, 70 C), so the trip moves
+* little over the corners.
+xmir LOW REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; three units of xref
+xsense LOW REF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; sets the trip near 1.2 V
+
+* HYSTERESIS
+* Four more units pull LOW up while GOOD is low
+xhmir HYS REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 nf=4 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; four units of xref
+xhsw LOW GOOD HYS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; open while VDD is good
+
+* CORE INVERTERS
+xgoodn GOOD LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+xgoodp GOOD LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; short, little load on LOW
+xbadn BAD GOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+xbadp BAD GOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
 
 * LATCH
-xsupn SUPB VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=1 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; beats the latch load above about 1.15 V
-xlown SUP DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; pulls SUP down while DET is high
-xsupp SUPB SUP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak load, about 10 uA
-xlowp SUP SUPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak load, as xsupp
+* SUP high means VDD is absent. GOOD and BAD swing a full VDD at the trip, so
+* the latch flips as a level shifter does and VDDH does not move the trip.
+xsetn SUP GOOD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; beats xsupp with a gate near the trip
+xclrn SUPB BAD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; beats xsupbp with a gate near the trip
+xsupp SUP SUPB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak latch load
+xsupbp SUPB SUP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch load
+xkeepn SUPB SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; completes a flip started by the collapse path
+
+* COLLAPSE PATH
+* When VDD falls to 0 faster than the detector can follow, GOOD and BAD are
+* both low and the latch would keep its state. DET then rises and clears it.
+* DET trips at 0.7 to 0.9 V, which follows VDDH but lies well under the trip.
+xdia1 N1 N1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long diode
+xdia2 N2 N2 N1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long diode
+xdetp DET VDD N2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; on once VDD is near 0
+xdetn DET VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; holds DET low with VDD up
+xlown SUPB DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; clears the latch
 
 * OUTPUT BUFFER
-xoutn OFF SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; drives nine OFF gates and 20 fF
-xoutp OFF SUP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; drives nine OFF gates and 20 fF
+xbufn SUPI SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, answers early in a collapse
+xbufp SUPI SUP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak, low threshold
+xoutn OFF SUPI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; eight OFF pins and the wire
+xoutp OFF SUPI VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; eight OFF pins and the wire
 cwire OFF VSS 20f ; wire estimate to the shifters
 
 .ends

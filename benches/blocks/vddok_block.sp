@@ -22,7 +22,22 @@ xload7 0 load7 load7b off vdd vddh 0 lsup
 xload8 0 load8 load8b off vdd vddh 0 lsup
 xload9 0 load9 load9b off vdd vddh 0 lsup
 
-.save v(vdd) v(vddh) v(off) i(vokh) i(vokl)
+* STEP UNDER THE TRIP
+* A second monitor sees VDD step from 0 to 1.1 V in 100 ns and stay there.
+* OFF may fall only until the reference settles under the new VDD.
+vvddstep vddstep 0 pwl(0 0 100u 0 100.1u 1.1)
+xstep vddstep offstep vddh 0 vddok
+xsload1 0 sload1 sloadb1 offstep vddstep vddh 0 lsup
+xsload2 0 sload2 sloadb2 offstep vddstep vddh 0 lsup
+xsload3 0 sload3 sloadb3 offstep vddstep vddh 0 lsup
+xsload4 0 sload4 sloadb4 offstep vddstep vddh 0 lsup
+xsload5 0 sload5 sloadb5 offstep vddstep vddh 0 lsup
+xsload6 0 sload6 sloadb6 offstep vddstep vddh 0 lsup
+xsload7 0 sload7 sloadb7 offstep vddstep vddh 0 lsup
+xsload8 0 sload8 sloadb8 offstep vddstep vddh 0 lsup
+bsteplow steplow 0 v = v(offstep) < {vddh/2} ? 1 : 0
+
+.save v(vdd) v(vddh) v(off) i(vokh) i(vokl) v(offstep) v(steplow)
 .tran 100n 850u
 
 * THRESHOLDS
@@ -42,6 +57,11 @@ xload9 0 load9 load9b off vdd vddh 0 lsup
 .meas tran t_recover trig at=471u targ v(off) val={vddh/2} fall=1 td=460u
 .meas tran off_response_us param='t_dip*1e6'
 .meas tran off_release_us param='t_recover*1e6'
+
+* STEP UNDER THE TRIP
+.meas tran step_low_time integ v(steplow) from=99u to=850u
+.meas tran step_off_low_us param='step_low_time*1e6'
+.meas tran step_off_end_v find v(offstep) at=849u
 
 * STATIC CURRENT
 .meas tran ivddh_up avg i(vokh) from=350u to=440u
