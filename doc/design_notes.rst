@@ -51,8 +51,8 @@ Stimulator and level shifters
   and power_uw did not (about 2.2 uW at 10 uA). Its mirror now draws from
   VDDA and counts in power_uw.
 - **vddok detector starved.** A stack of three PMOS diodes gave 29 pA and
-  OFF rose only at VDD = 0.44 V. Two diodes give about 1 nA and a trip near
-  1 V.
+  OFF rose only at VDD = 0.44 V. Two diodes gave about 1 nA and a trip near
+  1 V. That detector has since been replaced (see the sag entry below).
 - **IREF's parallel resistance.** The 100 MOhm that the first-cut benches put
   across the IREF source added about 45 nA, +2.1 to 2.4% of the phase charge
   at 2 uA. The fixture now feeds IREF and IBIAS from cascoded PMOS mirror
@@ -65,6 +65,61 @@ Stimulator and level shifters
   removes it in two frames without a design change: the first frame after
   the dip is saturated and removes 16.2 nC, and the residual two frames after
   the dip is 0.10 nC at tt (startup bench, dip_residual row).
+- **Shifters latched through a sag of the core rail.** A run of the whole
+  circuit at ss_cold (VDDH 4.5 V, IREF 10 uA, vcm 1.75 V) let VDD fall from
+  1.62 to 0.88 V in 40 us during phase 1 and stay there for 420 us while the
+  controller kept clocking. The PH1 shifter held OUT at 4.5 V after ph1 fell
+  and OFF stayed low, so the electrode carried 1 mA through the sag
+  (-359 nC). At ss and 0 C the shifters' pull-downs no longer beat their
+  W 0.6 L 2 latch loads below 0.98 V, while vddok raised OFF only under
+  0.82 V at VDDH 4.5 V (1.08 V at 5.5 V), because its latch load was a PMOS
+  driven from VDDH. These two levels come from an early version of sag_block
+  run on the cells of 69a8732 (``signoff sim benches/blocks/blocks.toml
+  sag_block --corner ss_cold``).
+  The fix has two parts. vddok now takes its trip from VDD alone. A thin PMOS
+  diode over a zero-Vgs native device sets REF, and LOW falls once a thick
+  NMOS on REF outruns three mirror units, that is once VDD exceeds a thin
+  PMOS drop plus a thick NMOS drop. The native current is lowest where the
+  thresholds are highest (ss, 0 C), so the falling trip stays within 1.198
+  to 1.221 V over every corner. GOOD and BAD swing a full VDD at the trip
+  and set a latch on VDDH as a shifter's input does, so VDDH does not move
+  the trip. Four more mirror units join while VDD is low, which gives 56 to
+  87 mV of hysteresis. The shifters' latch loads are now W 0.42 L 8 (7 to
+  12 uA) and their pull-downs twice as wide, so with 3 pF loads they follow
+  their input down to 0.84 V at ss and 0 C. Their worst delay rose from
+  7.8 to 21.9 ns (ss_rc_low), well inside 300 ns, and the phase error of
+  hbridge_block at 2 uA and tt moved from 0.778 to 0.762% (``signoff sim
+  benches/blocks/blocks.toml hbridge_block --corner tt`` on 69a8732 and
+  5222063). The crossings section has the figures of every corner.
+- **Detector mirror at a quarter of its ratio.** The first version of the
+  new detector mirrored the W 0.42 diode into one W 0.84 device, which gave
+  about a quarter of the planned current at ss and 0 C, because the kit's
+  narrow-width threshold shift differs between the two widths. In the
+  0.88 V sag of sag_block OFF then rose only at the bottom of the sag
+  (sag_off_vdd_v 0.88 V at ss_cold). Every mirror device is now made of
+  fingers of the unit width, and OFF rises at 1.076 V in the same sag.
+- **Collapse answered late.** The path that clears the latch when VDD falls
+  to 0 faster than the detector can follow first charged the latch node SUP
+  straight from its diode stack, and OFF rose 1.2 us after the start of
+  the 1 us fall in vddok_block at ss_cold, against 0.98 us in the first cut.
+  The stack now lifts a small node, DET, which clears the latch through an
+  NMOS. The response is 0.80 us at ss_cold and 0.60 us at tt and ff_hot
+  (first cut 0.98, 0.64 and 0.50 us), from ``signoff sim
+  benches/blocks/blocks.toml vddok_block --corner C`` on 5222063 and
+  69a8732. DET's own trip follows VDDH but lies
+  well under the falling trip, so the falling trip is the same at VDDH 4.5
+  and 5.5 V. The core inverters of vddok are L 0.5, because minimum-length
+  devices leaked tens of nanoamperes at ff and 70 C.
+- **OFF released after a step of VDD under the trip.** REF follows VDD
+  through the mirror's gate capacitance, so after VDD steps from 0 to a level
+  under the trip REF sits high until the native current pulls it down, and
+  OFF falls meanwhile. In vddok_block a step to 1.1 V in 100 ns lets OFF fall
+  for 12.4 us at ss_cold, 1.9 us at tt and 0.19 us at ff_hot
+  (step_off_low_us, vddok_block on 5222063), after which OFF is high again
+  (step_off_end_v). A 20 fF
+  MIM from REF to VDD, tried to hold REF on a falling VDD, made this window
+  several times longer and was removed, since REF follows a sag without it.
+  The shifters follow their inputs at 1.1 V at every corner.
 
 Subtractor and comparator
 -------------------------
@@ -239,9 +294,13 @@ benches/blocks/blocks.toml, one run at a time on the schematics, and writes
 build/crossings.md. It was run in two parts, ``make crossings
 CROSSING_BENCHES="hbridge_block lsup_block vddok_block"`` and ``make crossings
 CROSSING_BENCHES="subtractor_block deadzone_block hold_block"``, and all 36
-runs completed. The main figures are below (ss_hi: ss, 0 C, 1.98 V and
-5.5 V; ff_lo: ff, 70 C, 1.62 V and 4.5 V; tt_rh and tt_rl: tt with res and cap
-high or low; ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
+runs completed. The rows of the level shifters and the supply monitor were
+run again on the cells of 5222063, with ``make crossings
+CROSSING_BENCHES="sag_block lsup_block vddok_block"`` for the shifters and
+``make crossings CROSSING_BENCHES="sag_block vddok_block"`` for the monitor.
+The main figures are below (ss_hi: ss, 0 C, 1.98 V and 5.5 V; ff_lo: ff,
+70 C, 1.62 V and 4.5 V; tt_rh and tt_rl: tt with res and cap high or low;
+ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
 
 .. list-table::
    :header-rows: 1
@@ -261,19 +320,19 @@ high or low; ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
      - 0.70
      - 1.43
    * - lsup worst delay (ns)
-     - 5.9
-     - 6.9
-     - 6.2
-     - 6.2
-     - 7.8
-     - 6.1
+     - 17.1
+     - 19.9
+     - 18.3
+     - 18.3
+     - 21.9
+     - 16.7
    * - vddok trip on and off (V)
-     - 1.11, 1.07
-     - 0.92, 0.89
-     - 1.02, 0.97
-     - 1.02, 0.97
-     - 1.09, 0.78
-     - 1.19, 1.17
+     - 1.33, 1.14
+     - 1.28, 1.21
+     - 1.30, 1.20
+     - 1.30, 1.20
+     - 1.32, 1.15
+     - 1.28, 1.21
    * - subtractor G (nA/mV)
      - 41.4
      - 35.7
@@ -328,7 +387,102 @@ extracted hold alone misses the hold configuration's own 3% budget there
 (3.56% at 0.31 uA, ``signoff sim signoff/hold.toml hold_block --corner ff_hot
 --at vddh=4.5``), which stands in signoff/pending. The res and cap corners leave the bridge, shifters and
 supply monitor unchanged, because they hold no kit resistor or capacitor.
-vddok's largest static current is 31 nA and lsup's 21 nA, both at ff_rh.
+vddok's largest static current is 54 nA at ff_rh (37 nA from VDD and 17 nA
+from VDDH) and lsup's 21 nA, also at ff_rh. At tt vddok draws 5.4 nA from
+VDD, about 10 nW of the balance path's power.
+
+Supply monitor against the shifters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+sag_block ramps VDD at 1.5 mV/us, up through vddok's rising trip and then
+down through its falling trip while IN toggles every 2.5 us through kit
+buffers on VDD. Each of VDDH 4.5 V, 5.5 V and the corner's own feeds a
+monitor with the eight OFF pins as load and a shifter with OFF held low and
+3 pF on each output. The shifters' lowest VDD is the highest VDD at which an
+output made its last edge, so an edge came in both directions at that VDD,
+and the table gives the highest of the three shifters. The margin is the
+falling trip less the shifters' lowest VDD at the same VDDH, the worst of
+the three. A second core rail falls from the corner's VDD to 0.88 V in 40 us
+while IN is high, as in the sag above, and the last column is VDD when OFF
+rises there. The main corners come from ``signoff sim
+benches/blocks/blocks.toml sag_block --corner C`` and the crossings from
+``make crossings CROSSING_BENCHES="sag_block vddok_block"``, all on
+5222063.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Falling trip (V)
+     - Rising trip (V)
+     - Shifters' lowest VDD (V)
+     - Margin (mV)
+     - OFF in the sag (V)
+   * - tt
+     - 1.221
+     - 1.282
+     - 0.738
+     - 483
+     - 1.184
+   * - ss_cold
+     - 1.198
+     - 1.285
+     - 0.835
+     - 363
+     - 1.076
+   * - ff_hot
+     - 1.216
+     - 1.272
+     - 0.601
+     - 614
+     - 1.204
+   * - ss_hi
+     - 1.198
+     - 1.285
+     - 0.835
+     - 363
+     - 0.994
+   * - ff_lo
+     - 1.216
+     - 1.272
+     - 0.601
+     - 614
+     - 1.206
+   * - tt_rh
+     - 1.221
+     - 1.282
+     - 0.738
+     - 483
+     - 1.184
+   * - tt_rl
+     - 1.221
+     - 1.282
+     - 0.738
+     - 483
+     - 1.184
+   * - ss_rl
+     - 1.198
+     - 1.285
+     - 0.835
+     - 363
+     - 1.076
+   * - ff_rh
+     - 1.216
+     - 1.272
+     - 0.601
+     - 614
+     - 1.204
+
+The falling trip at VDDH 4.5 V and at 5.5 V differs by less than 0.01 mV at
+every corner (trip_vddh_shift_mv), because the detector runs from VDD alone.
+The hysteresis is 61 mV at tt, 87 mV at ss and 56 mV at ff, and the rising
+trip lies at least 309 mV under 1.595 V, the trough of 50 mVpp ripple on
+1.62 V (ripple_headroom_mv). The smallest margin, 363 mV at ss and 0 C, is
+the one we keep against the shifters. In the sag OFF rises latest at ss_hi,
+at 0.99 V, because VDD falls from 1.98 V there (27.5 mV/us) and the
+detector charges LOW with a fraction of a nanoampere at ss and 0 C. That is
+still 159 mV above the shifters' lowest VDD, and OUT stays under 1 uV
+through every sag (sag_out_max_v).
 
 Budgets of the plan
 -------------------
