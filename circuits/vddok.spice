@@ -1,4 +1,4 @@
-.subckt vddok VDD OFF VDDH VSS
+.subckt vddok VDD OFF OK VDDH VSS
 
 * REFERENCE BRANCH
 * The native device has its gate on its source, so it sinks a current that
@@ -50,5 +50,32 @@ xbufp SUPI SUP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 
 xoutn OFF SUPI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; eight OFF pins and the wire
 xoutp OFF SUPI VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; eight OFF pins and the wire
 cwire OFF VSS 20f ; wire estimate to the shifters
+
+* WARNING DETECTOR
+* WLOW falls once VDD also covers a native drop, about 250 mV above the trip.
+* The drop is a native device against a native current, so the difference
+* holds over the corners.
+xwmir WLOW REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; three units of xref
+xwsense WLOW REF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; twice xsense's length
+xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; sets the warning about 250 mV above the trip
+
+* WARNING HYSTERESIS
+* One more unit pulls WLOW up while WGOOD is low
+xwhmir WHYS REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 91 mV
+xwhsw WLOW WGOOD WHYS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; open while VDD is above the warning
+
+* WARNING INVERTERS
+xwgoodn WGOOD WLOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+xwgoodp WGOOD WLOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; short, little load on WLOW
+xwbadn WBAD WGOOD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+xwbadp WBAD WGOOD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+
+* OK OUTPUT
+* OK is the NOR of WBAD and OFF, so OK is low while OFF is high, also while
+* VDD is too low for the warning inverters to hold WBAD.
+xokpw OKP WBAD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; one core input and 10 fF in a few ns
+xokpo OK OFF OKP VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; thick gate for OFF at VDDH
+xoknw OK WBAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; long, low leakage at 70 C
+xokno OK OFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; thick gate for OFF at VDDH
 
 .ends

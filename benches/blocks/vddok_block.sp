@@ -1,4 +1,4 @@
-vddok block bench: thresholds, dip response and static current
+vddok block bench: thresholds, warning, dip response and static current
 
 * SUPPLIES
 * VDDH comes up first, then a slow VDD ramp, a 20 us dip to 0 and a slow ramp down.
@@ -8,7 +8,7 @@ vokh vddh okh 0
 vokl vdd okl 0
 
 * DEVICE UNDER TEST
-xdut okl off okh 0 vddok
+xdut okl off ok okh 0 vddok
 
 * LOAD
 * OFF pins of the nine shifters
@@ -22,11 +22,19 @@ xload7 0 load7 load7b off vdd vddh 0 lsup
 xload8 0 load8 load8b off vdd vddh 0 lsup
 xload9 0 load9 load9b off vdd vddh 0 lsup
 
+* OK LOAD
+* 10 fF of wire and one minimum core inverter of the controller
+cok ok 0 10f
+xokn okb ok 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xokp okb ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * STEP UNDER THE TRIP
 * A second monitor sees VDD step from 0 to 1.1 V in 100 ns and stay there.
-* OFF may fall only until the reference settles under the new VDD.
+* OFF may fall only until the reference settles under the new VDD, and OK
+* must stay low.
 vvddstep vddstep 0 pwl(0 0 100u 0 100.1u 1.1)
-xstep vddstep offstep vddh 0 vddok
+xstep vddstep offstep okstep vddh 0 vddok
+cokstep okstep 0 10f
 xsload1 0 sload1 sloadb1 offstep vddstep vddh 0 lsup
 xsload2 0 sload2 sloadb2 offstep vddstep vddh 0 lsup
 xsload3 0 sload3 sloadb3 offstep vddstep vddh 0 lsup
@@ -36,8 +44,14 @@ xsload6 0 sload6 sloadb6 offstep vddstep vddh 0 lsup
 xsload7 0 sload7 sloadb7 offstep vddstep vddh 0 lsup
 xsload8 0 sload8 sloadb8 offstep vddstep vddh 0 lsup
 bsteplow steplow 0 v = v(offstep) < {vddh/2} ? 1 : 0
+bstephigh stephigh 0 v = v(okstep) > max(v(vddstep)/2, 0.1) ? 1 : 0
 
-.save v(vdd) v(vddh) v(off) i(vokh) i(vokl) v(offstep) v(steplow)
+* OK PROBES
+* OK as a fraction of VDD, and OK while OFF is high
+bokrel okrel 0 v = v(ok)/max(v(vdd), 0.2)
+bokoff okoff 0 v = v(off) > {vddh/2} ? v(ok) : 0
+
+.save v(vdd) v(vddh) v(off) v(ok) i(vokh) i(vokl) v(offstep) v(steplow) v(stephigh) v(okrel) v(okoff)
 .tran 100n 850u
 
 * THRESHOLDS
@@ -62,6 +76,18 @@ bsteplow steplow 0 v = v(offstep) < {vddh/2} ? 1 : 0
 .meas tran step_low_time integ v(steplow) from=99u to=850u
 .meas tran step_off_low_us param='step_low_time*1e6'
 .meas tran step_off_end_v find v(offstep) at=849u
+.meas tran step_high_time integ v(stephigh) from=99u to=850u
+.meas tran step_ok_high_us param='step_high_time*1e6'
+
+* WARNING
+.meas tran ok_rise_vdd_v find v(vdd) when v(okrel)=0.5 rise=1 td=100u
+.meas tran ok_fall_vdd_v find v(vdd) when v(okrel)=0.5 fall=1 td=600u
+.meas tran ok_while_off_max_v max v(okoff)
+
+* OK AFTER THE DIP
+* From the start of the recovery until OK rises
+.meas tran t_ok_recover trig at=471u targ v(okrel) val=0.5 rise=1 td=471u
+.meas tran ok_release_us param='t_ok_recover*1e6'
 
 * STATIC CURRENT
 .meas tran ivddh_up avg i(vokh) from=350u to=440u
