@@ -51,17 +51,23 @@ xoutn OFF SUPI VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.
 xoutp OFF SUPI VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; eight OFF pins and the wire
 cwire OFF VSS 20f ; wire estimate to the shifters
 
+* WARNING REFERENCE
+* A copy of the reference branch. Sharing REF put this branch's gates on it,
+* and OFF then rose late in a fast sag at ss and 0 C.
+xwref WREF WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xref
+xwsrc WREF VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xsrc
+
 * WARNING DETECTOR
 * WLOW falls once VDD also covers a native drop, about 250 mV above the trip.
 * The drop is a native device against a native current, so the difference
 * holds over the corners.
-xwmir WLOW REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; three units of xref
-xwsense WLOW REF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; twice xsense's length
+xwmir WLOW WREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; three units of xwref
+xwsense WLOW WREF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; twice xsense's length
 xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; sets the warning about 250 mV above the trip
 
 * WARNING HYSTERESIS
 * One more unit pulls WLOW up while WGOOD is low
-xwhmir WHYS REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 91 mV
+xwhmir WHYS WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 91 mV
 xwhsw WLOW WGOOD WHYS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; open while VDD is above the warning
 
 * WARNING INVERTERS
