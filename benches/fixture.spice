@@ -59,8 +59,9 @@ cw_ph2  ph2_in  0 10f
 cw_inj  inj_in  0 10f
 cw_up   up      0 10f
 cw_dn   dn      0 10f
+cw_ok   vdd_ok  0 10f
 
 * STIMULATOR
 .include circuits/jalstim.spice
-xdut el elcom iref_pin ibias_n vcm_n en_in keep_in rst_in cmp_in smp_in ph1_in ph2_in inj_in up dn
+xdut el elcom iref_pin ibias_n vcm_n en_in keep_in rst_in cmp_in smp_in ph1_in ph2_in inj_in up dn vdd_ok
 + vddh_ip vdda_n vdd_ip 0 jalstim

@@ -34,6 +34,6 @@ vporn porn 0 pwl(0 {vdd} 0.5u {vdd} 0.502u 0 {trst} 0 {trst+2n} {vdd})
 .model to_digital adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd})
 .model to_core dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer"]
-abridge_in [porn rstn balen up dn] [d_porn d_rstn d_balen d_up d_dn] to_digital
-aseq [d_clk d_porn d_rstn d_balen d_up d_dn] [d_en d_keep d_rst d_cmp d_smp d_ph1 d_ph2 d_inj] sequencer_model
+abridge_in [porn rstn vdd_ok balen up dn] [d_porn d_rstn d_vdd_ok d_balen d_up d_dn] to_digital
+aseq [d_clk d_porn d_rstn d_vdd_ok d_balen d_up d_dn] [d_en d_keep d_rst d_cmp d_smp d_ph1 d_ph2 d_inj] sequencer_model
 abridge_out [d_en d_keep d_rst d_cmp d_smp d_ph1 d_ph2 d_inj] [en_a keep_a rst_a cmp_a smp_a ph1_a ph2_a inj_a] to_core

@@ -15,10 +15,12 @@ vdv dv_node 0 0
 .include benches/fixture.spice
 .include benches/sequencer.spice
 
-* Every clock edge is guarded, because the supplies move outside the frame's
-* own ticks.
-vguard_all guard_all 0 pwl(0 1 4.98u 0 5u 1) r=0
-rguard_all guard_all 0 1k
+* The supplies come up before the first frame, so the edges up to its guard
+* are guarded too.
+vguard_up guard_up 0 pwl(0 1 4.98u 0 5u 1 9.98u 0 10u 1 14.98u 0 15u 1 19.98u 0 20u 1 24.98u 0 25u 1 29.98u 0 30u 1
++ 34.98u 0 35u 1 39.98u 0 40u 1 44.98u 0 45u 1 49.98u 0 50u 1 54.98u 0 55u 1 59.98u 0 60u 1
++ 64.98u 0 65u 1 69.98u 0 70u 1 74.98u 0 75u 1 79.98u 0 80u 1)
+rguard_up guard_up 0 1k
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)

@@ -1,8 +1,8 @@
 * jalstim top level
-.subckt jalstim EL ELCOM IREF IBIAS VCM EN_IN KEEP_IN RST_IN CMP_IN SMP_IN PH1_IN PH2_IN INJ_IN UP DN VDDH VDDA VDD VSS
+.subckt jalstim EL ELCOM IREF IBIAS VCM EN_IN KEEP_IN RST_IN CMP_IN SMP_IN PH1_IN PH2_IN INJ_IN UP DN VDD_OK VDDH VDDA VDD VSS
 
 * SUPPLY MONITOR
-xvddok VDD OFF VDDH VSS vddok
+xvddok VDD OFF VDD_OK VDDH VSS vddok
 
 * ENGINE LEVEL SHIFTERS
 xls_en  EN_IN  EN  ENB  OFF VDD VDDA VSS lsup

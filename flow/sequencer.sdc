@@ -16,13 +16,14 @@ set_output_delay -clock clk -max 2.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# up and dn come from the comparator and bal_en, rst_n and por_n from the
-# controller, with no relation to clk. Each of the first four loads only the
+# up and dn come from the comparator, vdd_ok from the supply monitor and bal_en,
+# rst_n and por_n from the controller, with no relation to clk. Each of the
+# first five loads only the
 # first stage of a synchroniser, and por_n only the clear pins of the two reset
 # synchronisers, so the rest of the block leaves reset on a timed path. The
 # zero input delay only gives each port a clock: a bound on the path replaces
 # the clocked setup and recovery checks.
-set asynchronous [get_ports {up dn bal_en rst_n por_n}]
+set asynchronous [get_ports {up dn bal_en rst_n vdd_ok por_n}]
 set_input_delay -clock clk 0.0 $asynchronous
 set_max_delay 2.0 -ignore_clock_latency -from $asynchronous
 # No hold or removal check, because these ports hold nothing against clk.

@@ -5,6 +5,7 @@ module sequencer (
     input  logic clk,
     input  logic por_n,    // power-up reset, acts at once
     input  logic rst_n,    // controller reset, acts between frames
+    input  logic vdd_ok,   // core rail above the supply monitor's warning level
     input  logic bal_en,
     input  logic up,
     input  logic dn,
@@ -39,6 +40,9 @@ module sequencer (
 
     // CONTROLLER RESET SYNCHRONISER
     // Held as a stop request, so that por_n clears it like every other flop.
+    // A low vdd_ok from the supply monitor stops the frames as rst_n does, so
+    // that a slow sag of the core rail ends them between pulses before the
+    // monitor forces every switch open.
     logic stop_meta, stop;
 
     always_ff @(posedge clk or negedge por_n) begin
@@ -46,7 +50,7 @@ module sequencer (
             stop_meta <= 1'b0;
             stop      <= 1'b0;
         end else begin
-            stop_meta <= ~rst_n;
+            stop_meta <= ~(rst_n & vdd_ok);
             stop      <= stop_meta;
         end
     end

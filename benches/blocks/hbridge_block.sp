@@ -15,7 +15,7 @@ rkeep keepsrc keep 1k
 rph1 ph1src ph1 1k
 rph2 ph2src ph2 1k
 
-xok vdd off vddh 0 vddok
+xok vdd off ok vddh 0 vddok
 
 * CHANNEL A, IREF 2 uA
 ireflo vddh irefa dc 2u

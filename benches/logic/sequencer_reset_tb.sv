@@ -13,7 +13,7 @@ module sequencer_reset_tb;
     localparam int SHOWN = 50;
 
     // No initial values, so the sequencer starts from an unknown state.
-    logic clk, por_n, rst_n, bal_en, up, dn;
+    logic clk, por_n, rst_n, vdd_ok, bal_en, up, dn;
     logic en, keep, rst, cmp, smp, ph1, ph2, inj;
 
     sequencer dut (.*);
@@ -59,11 +59,12 @@ module sequencer_reset_tb;
         #(RELEASE_NS - RESET_NS) por_n = 1'b1;
     end
 
-    // rst_n is unknown in power-up reset until the controller drives it. Its
-    // low pulse in frame 1 ends in tick 97, so frame 2 starts on time.
+    // rst_n and vdd_ok are unknown in power-up reset until they are driven.
+    // rst_n's low pulse in frame 1 ends in tick 97, so frame 2 starts on time.
     initial begin
         advance_to(RESET_NS + TICK_NS);
         rst_n = 1'b1;
+        vdd_ok = 1'b1;
         advance_to(at(1, 40, TICK_NS / 4));
         rst_n = 1'b0;
         advance_to(at(1, 97, TICK_NS / 4));

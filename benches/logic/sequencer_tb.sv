@@ -16,7 +16,7 @@ module sequencer_tb;
     localparam int PHASE2 = 2;
 
     logic clk = 1'b0;
-    logic por_n, rst_n, bal_en, up, dn;
+    logic por_n, rst_n, vdd_ok, bal_en, up, dn;
     logic en, keep, rst, cmp, smp, ph1, ph2, inj;
 
     sequencer dut (.*);
@@ -55,7 +55,7 @@ module sequencer_tb;
 
     // REFERENCE MODEL
     // The frame table with the synchroniser delays that the datasheet gives:
-    // the counter acts on rst_n as sampled two rising edges earlier, leaves
+    // the counter acts on rst_n and vdd_ok as sampled two rising edges earlier, leaves
     // power-up reset once por_n has been sampled high at two edges, and takes
     // the decision sampled at the edge that ends tick 2. It samples at the
     // rising edge before any nonblocking update, as the flops do, so the
@@ -107,7 +107,7 @@ module sequencer_tb;
         por_sample[1] = por_sample[0];
         por_sample[0] = por_n;
         rst_sample[1] = rst_sample[0];
-        rst_sample[0] = rst_n;
+        rst_sample[0] = rst_n & vdd_ok;
     end
 
     function automatic int injection(logic [2:0] decision);
@@ -188,9 +188,11 @@ module sequencer_tb;
     // por_n starts at X, so its fall to 0 is an edge whatever the order of the
     // processes at time 0.
     real offsets_ns [7] = '{-3.0, -1.0, -0.001, 0.0, 0.001, 1.0, 3.0};
+    int warned_ticks [5] = '{1, 6, 9, 12, 50};
 
     initial begin
         rst_n = 1'b1;
+        vdd_ok = 1'b1;
         up = 1'b1;
         dn = 1'b0;
         bal_en = 1'b1;
@@ -260,6 +262,22 @@ module sequencer_tb;
                 if (longer) begin
                     checks++;
                     if (!model_restart) fail("a long controller reset did not stop the frame");
+                end
+            end
+        end
+
+        // SUPPLY WARNING
+        // vdd_ok low for one tick and for 20 ticks from sampling, phase 1, the
+        // gap, phase 2 and an idle tick. It stops the frame as rst_n does.
+        foreach (warned_ticks[index]) begin
+            for (int longer = 0; longer < 2; longer++) begin
+                wait_for_tick(warned_ticks[index]);
+                #(TICK_NS / 4 - 1) vdd_ok = 1'b0;
+                #((longer ? 20 : 1) * TICK_NS) vdd_ok = 1'b1;
+                wait_for_tick(0);
+                if (longer) begin
+                    checks++;
+                    if (!model_restart) fail("a long supply warning did not stop the frame");
                 end
             end
         end
@@ -347,6 +365,7 @@ module sequencer_tb;
 
     always @(posedge por_n) por_release_edge = edges;
     always @(posedge rst_n) rst_release_edge = edges;
+    always @(posedge vdd_ok) rst_release_edge = edges;
 
     always @(posedge en) if (por_n === 1'b1) begin
         #0;
