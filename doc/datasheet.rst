@@ -45,6 +45,10 @@ Pins
    * - UP, DN
      - out
      - Comparator decision at core levels, to the sequencer
+   * - VDD_OK
+     - out
+     - Supply warning at core level, to the sequencer: high while VDD lies
+       above the warning level (about 1.46 V falling, 1.51 V rising)
    * - VDDH, VDDA
      - supply
      - One 4.5 to 5.5 V supply on two pins (bridge, engine). They must never be
@@ -57,9 +61,10 @@ Pins
      - Ground
 
 The sequencer (rtl/sequencer.sv) has the ports clk (100 kHz), por_n (power-up
-reset, active low), rst_n (controller reset, active low), bal_en (high by
-default), up and dn in, and en, keep, rst, cmp, smp, ph1, ph2 and inj out,
-which drive the EN_IN to INJ_IN pins above. The ports are in this order.
+reset, active low), rst_n (controller reset, active low), vdd_ok (from
+VDD_OK), bal_en (high by default), up and dn in, and en, keep, rst, cmp, smp,
+ph1, ph2 and inj out, which drive the EN_IN to INJ_IN pins above. The ports
+are in this order.
 
 The frame
 ---------
@@ -114,7 +119,30 @@ low. Once stopped, it starts tick 0 again at the third rising edge after rst_n
 rises. A low pulse of rst_n whose synchronised value has ended before the end of
 tick 15 is ignored, and a pulse of 16 clock periods or more always stops the
 frame. If rst_n is low when por_n rises, the sequencer starts waiting at the
-third edge instead.
+third edge instead. vdd_ok acts exactly as rst_n does, so a low VDD_OK ends
+the frames between pulses.
+
+rst_n may therefore be asserted in any tick. A frame that has reached tick 0
+always delivers both of its phases, and the balance of the next frames is
+unaffected (reset_residual row). Only por_n, which is meant for power-up,
+may cut a pulse.
+
+Supply monitor
+--------------
+
+vddok watches the core rail with a reference of its own (a thin PMOS drop and
+a thick NMOS drop on the current of a native device with its gate on its
+source), so its levels do not follow VDDH and move by a few tens of mV over
+the corners. Below its trip (1.198 to 1.221 V falling, 1.272 to 1.288 V
+rising, at every corner and crossing) OFF forces every level shifter's
+outputs to the state that opens every switch and holds inj low. The shifters
+still follow their inputs down to 0.60 to 0.84 V, at least 363 mV under the
+trip. About 250 mV above the trip, VDD_OK warns the sequencer, which then
+starts no new frame, so a sag slower than about 1.5 mV/us ends the pulses
+whole before OFF opens the switches. A faster fall, such as a dip to 0 in
+0.1 us, can still cut a pulse, and the balance removes what it leaves
+(dip_residual row). The monitor draws a few nanoamperes from VDD at tt. The
+design notes give every level at every corner and crossing.
 
 Operating conditions
 --------------------
@@ -253,13 +281,14 @@ Corner crossings
 ``make crossings`` ran each block's shortest bench at six crossings of the
 specification's ranges (slow and cold at high supply, fast and hot at low
 supply, and the resistor and capacitor corners against the transistors).
-Every run completed and every block figure stayed within its budget but one,
-the hold's droop at the smallest balance current at ff, 70 C and 4.5 V (5.37%
-on the schematic in ``make crossings``, 3.56% extracted in ``signoff sim
-signoff/hold.toml hold_block --corner ff_hot --at vddh=4.5``, against the
-block's own 3% budget).
+Every run completed and every block figure stayed within its budget. The
+hold's droop at the smallest balance current, which missed its budget at ff,
+70 C and 4.5 V on the first release (5.37% on the schematic), reads 1.33 to
+1.92% over the crossings since its step compensation no longer follows VDDA.
 The whole circuit at that crossing is held by the project row
-droop_low_supply. doc/design_notes.rst has the full table.
+droop_low_supply. doc/design_notes.rst has the full table, and the trips of
+the supply monitor against the shifters' lowest working VDD at every corner
+and crossing.
 
 Power
 -----
@@ -270,8 +299,9 @@ output that feeds the subtractor) and the IP's own VDD, averaged over one
 frame with the balance acting and one idle frame, the larger of the two. At
 tt with IREF at 10 uA the CI run of 81297bd gave 10.0 uW acting and 9.89 uW
 idle, within the specification's 16 uW. The bridge's own bias (its VCASS
-line, three level shifters, switch gate charge and vddok) is 4.53 uW, and is
-not part of the balance path. The published design reports 6.36 uW (H. A.
+line, three level shifters, switch gate charge and the part of vddok on VDDH)
+is 4.53 uW, and is not part of the balance path. vddok's detector runs from
+VDD and counts in the power row. The published design reports 6.36 uW (H. A.
 Yiğit et al., Section III).
 
 Drawn blocks
@@ -299,10 +329,9 @@ benches simulate them as extracted (capacitance only).
      - 20,208 um^2
      - copy_error_small, at most 3%
 
-The hold misses its own 3% at the crossing ff, 70 C, 4.5 V (3.56% extracted,
-in the run named under Corner crossings),
-because its step compensation is driven by INJB, whose swing is VDDA. It is
-listed in signoff/pending.
+The hold's configuration also holds copy_error_small at the crossing ff,
+70 C, 4.5 V (copy_error_small_low_supply), where the first release read 3.56%
+while its step compensation followed VDDA.
 
 .. image:: plots/layout_subtractor.png
 .. image:: plots/layout_comparator.png
@@ -333,8 +362,12 @@ by the logic bench of signoff/jalstim.toml.
   moves up and dn just before, at and just after the synchroniser's load
   edges and in ticks where they must be ignored, changes bal_en in mid-frame
   and inside both phases, and checks that rst falls at a falling clock edge
-  5 us before cmp rises and is never high with cmp, and that every inj pulse
-  starts and ends with its phase.
+  5 us before cmp rises and is never high with cmp, and that every inj edge
+  falls on an edge of its phase. It asserts rst_n in every tick of a frame,
+  for one tick and for 16 ticks or more, drops vdd_ok in five ticks, and
+  releases rst_n and por_n from 3 ns before to 3 ns after a clock edge,
+  checking that no pulse is ever cut, that phases come in pairs and that
+  tick 0 follows each release at the third edge.
 - The reset test starts from unknown state, with the inputs unknown outside
   the window in which the synchroniser loads them, and counts any unknown or
   floating output after reset over three frames.
@@ -343,7 +376,7 @@ The stock OpenROAD flow of the sky130hd cell library (flow/config.mk,
 flow/sequencer.sdc, run by jalstim/flow.py) places and routes the sequencer
 in an 80 by 80 um die with the slow and fast corners (ss, 100 C, 1.60 V and
 ff, -40 C, 1.95 V) and a 5% derate on cell and net delays. The asynchronous
-inputs (up, dn, bal_en and rst_n) are held to 2 ns to their first flop
+inputs (up, dn, bal_en, rst_n, vdd_ok and por_n) are held to 2 ns to their first flop
 instead of a clocked check, which sets the setup slack at the slow corner.
 
 In the CI run of 81297bd the self-checking testbench counted no failure and

@@ -352,8 +352,9 @@ benches/blocks/blocks.toml, one run at a time on the schematics, and writes
 build/crossings.md. It was run in two parts, ``make crossings
 CROSSING_BENCHES="hbridge_block lsup_block vddok_block"`` and ``make crossings
 CROSSING_BENCHES="subtractor_block deadzone_block hold_block"``, and all 36
-runs completed. The rows of the level shifters and the supply monitor were
-run again on the cells of 5222063, with ``make crossings
+runs completed. The bridge row was run again with the new shifters (``make
+crossings CROSSING_BENCHES=hbridge_block`` on 4c756f8), and the rows of the
+level shifters and the supply monitor on the cells of 5222063, with ``make crossings
 CROSSING_BENCHES="sag_block lsup_block vddok_block"`` for the shifters and
 ``make crossings CROSSING_BENCHES="sag_block vddok_block"`` for the monitor.
 The main figures are below (ss_hi: ss, 0 C, 1.98 V and 5.5 V; ff_lo: ff,
@@ -371,12 +372,12 @@ ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
      - ss_rl
      - ff_rh
    * - bridge phase error at 2 uA (%)
-     - 0.99
-     - 0.66
-     - 0.78
-     - 0.78
-     - 0.70
-     - 1.43
+     - 0.97
+     - 0.65
+     - 0.76
+     - 0.76
+     - 0.68
+     - 1.42
    * - lsup worst delay (ns)
      - 17.1
      - 19.9
@@ -420,30 +421,29 @@ ss_rl: ss with res and cap low; ff_rh: ff with res and cap high).
      - 0.97
      - 1.31
    * - hold droop at 0.31 uA (%)
-     - 2.58
-     - **5.37**
-     - 0.66
-     - 3.77
-     - 4.46
-     - 1.34
+     - 1.33
+     - 1.92
+     - 1.64
+     - 1.73
+     - 1.38
+     - 1.82
    * - hold first frame at 0.31 uA (%)
-     - 0.034
-     - 0.004
-     - 0.039
-     - 0.002
-     - 0.002
-     - 0.039
+     - 0.32
+     - 0.27
+     - 0.34
+     - 0.23
+     - 0.21
+     - 0.33
 
-One figure misses its budget: the hold's droop at 0.31 uA at ff, 70 C and
-4.5 V (5.37% against 5%), because its step compensation follows VDDA and the
-cap corner is low there. The hold's schematic reads 1.5 to 2% above the
-extracted hold, and the whole circuit with the extracted hold gave 3.36% at
-that crossing (``signoff sim signoff/jalstim.toml droop --corner ff_hot --at
-temp=70 --at vddh=4.5 --at vdd=1.62``), and 3.48% in the whole CI run of
-e660c25. The case is kept as the project row droop_low_supply. The
-extracted hold alone misses the hold configuration's own 3% budget there
-(3.56% at 0.31 uA, ``signoff sim signoff/hold.toml hold_block --corner ff_hot
---at vddh=4.5``), which stands in signoff/pending. The res and cap corners leave the bridge, shifters and
+The hold rows come from ``make crossings CROSSING_BENCHES=hold_block`` on
+5d3f406, after the step compensation stopped following VDDA. Before that
+change the same run gave 0.66 to 5.37% of droop at 0.31 uA, the largest at
+ff, 70 C and 4.5 V, over the 5% budget, and the extracted hold missed its own
+3% there (3.56%). That case is now the hold configuration's row
+copy_error_small_low_supply (1.15% extracted) and the whole circuit's row
+droop_low_supply (0.64%, ``signoff sim signoff/jalstim.toml droop --corner
+ff_hot --at temp=70 --at vdd=1.62 --at vddh=4.5``). Every figure of the
+table now meets its budget. The res and cap corners leave the bridge, shifters and
 supply monitor unchanged, because they hold no kit resistor or capacitor.
 vddok's largest static current is 54 nA at ff_rh (37 nA from VDD and 17 nA
 from VDDH) and lsup's 21 nA, also at ff_rh. At tt vddok draws 5.4 nA from
@@ -565,9 +565,10 @@ Sequencer and benches
 ---------------------
 
 - **Unknown state after reset.** The sequencer's asynchronous reset sees no
-  edge when rst_n starts low at time 0, so the counter stayed unknown in
-  Icarus and in d_cosim. The benches drive rst_n high, low at 1 us and high
-  again at 22 us, between clock edges.
+  edge when it starts low at time 0, so the counter stayed unknown in
+  Icarus and in d_cosim. The benches drive por_n high, low at 0.5 us and
+  high again at trst, between clock edges (2 us, so that tick 0 falls at
+  25 us as before), and hold rst_n high except where a bench tests it.
 - **A second transient hangs d_cosim.** Re-running tran in one deck with the
   sequencer in the loop never returned, so every bench is one transient that
   visits its cases frame by frame, and the electrode preset sets each frame's
@@ -662,11 +663,39 @@ Sequencer and benches
   itself. Icarus assigned it element by element, both samples took the new
   value, and the model expected tick 0 one edge early. The samples are now
   shifted one element at a time.
+- **Supply warning.** A slow sag of VDD through the monitor's trip while a
+  pulse ran would cut it as the old reset did, and one cut late in phase 1
+  leaves up to 50 nC, more than the balance removes in two frames (about
+  15 nC a frame at its limit). The sequencer takes vdd_ok from the monitor's
+  warning output, about 250 mV above the trip, through the same two flops as
+  rst_n, so a low vdd_ok stops the frames as a low rst_n does. A pulse and
+  the synchroniser take at most 115 us, which a sag at 1.5 mV/us needs
+  about 170 mV to cover. In the sag bench at tt (``signoff sim
+  signoff/jalstim.toml sag --corner tt`` on 4c756f8) VDD_OK fell at 1.46 V,
+  before frame 2, no frame started until it rose again at 1.51 V, and OFF
+  rose at 1.221 V with no frame running. The testbench drops vdd_ok for one
+  tick and for 20 ticks from ticks 1, 6, 9, 12 and 50 and checks the same
+  frame table as for rst_n.
+- **Guard corners in the idle ticks.** The edge guard was a 1 ns pulse every
+  5 us, four breakpoints ahead of every edge, and after each breakpoint
+  ngspice starts again from a step a tenth of the last one. A sawtooth with
+  one corner 20 ns ahead of the edge and one on it took startup at ss_cold
+  from 16517 to 11615 time points and from 58 to 50 s (copies of 69a8732).
+  The idle ticks switch nothing at an edge, so the guard now covers only
+  ticks 99 to 17 of each frame on the deck's 1 ms grid, which took the
+  six-cycle train at tt from 24604 to 13925 points and from 80 to 64 s, with
+  a residual of 0.920684 against 0.920747 nC (``signoff sim
+  signoff/jalstim.toml train --corner tt --at istim=1e-3 --at offset=0.1``
+  on copies of a06047f). gm at ff_hot and vcm 0.5 V, where a time reversal
+  once stopped the run, and stim at ss_cold and ff_hot ran through. The
+  startup deck guards every edge up to its first frame, and the sag deck
+  every edge, because its supplies move outside the frame's ticks and its
+  frames start again off the grid.
 - **Sequencer testbench.** The self-checking bench (benches/logic) follows a
   reference model through 13 frames of decisions around the load edges, a
   controller reset in every tick of a frame (for one tick and for 16 to 115
-  ticks), releases of both resets around an edge, a power-up reset in
-  phase 1 and a power-up with rst_n low. It counts the phases in pairs and
+  ticks), vdd_ok low in five ticks, releases of both resets around an edge,
+  a power-up reset in phase 1 and a power-up with rst_n low. It counts the phases in pairs and
   the edges from each release to tick 0. On 920095f ``signoff sim
   signoff/jalstim.toml logic --corner tt`` gave failures = 0 and
   unknown_outputs = 0. With tests/faults/synchroniser_tick_late.patch
@@ -767,18 +796,36 @@ of the project. The runs below were made on such copies, outside CI, before the
 faults were entered.
 
 - **hold_cap_halved.** Two of the hold's four 1 pF units left out of the
-  layout script and the schematic. The droop at ff, 70 C, 1.62 V and 4.5 V
-  rose from 3.48% to 6.57%, over droop_low_supply's 5% (``signoff sim
-  signoff/jalstim.toml droop --corner ff_hot --at temp=70 --at vdd=1.62
-  --at vddh=4.5`` after ``make layout`` on a patched clone of d6c2798). In
-  the model bench at tt on the same copy, the model's droop moved from 0.17%
-  to 0.31% at 200 uA and from 0.18% to 0.32% at 1 mA, and the train's
-  residual at 1 mA from +100 mV from 0.921 to 0.864 nC, while the model still
-  followed the trains to 0.086 nC.
+  layout script and the schematic. On the first release the droop at ff,
+  70 C, 1.62 V and 4.5 V rose from 3.48% to 6.57%, over droop_low_supply's
+  5% (``signoff sim signoff/jalstim.toml droop --corner ff_hot --at temp=70
+  --at vdd=1.62 --at vddh=4.5`` after ``make layout`` on a patched clone of
+  d6c2798), and the model's droop moved from 0.17% to 0.31% at 200 uA. Since
+  the step compensation follows the array's drain instead of VDDA (5d3f406),
+  the step and its cancellation are both charges on the hold node and scale
+  together, and the same command on a patched copy gives 0.97% against 0.64%
+  unpatched. hold_block reads 1.01% at tt and 0.68% at ss_cold there. No row
+  sees the halved capacitor any more, so the fault is no longer caught. It
+  stays in signoff/jalstim.toml and is listed in signoff/pending, and the
+  design was not made weaker to catch it.
 - **synchroniser_tick_late.** The second synchroniser flop loaded at the end
   of tick 4 instead of tick 3, so the first tick of phase 1 acts on the
-  previous frame's decision. The sequencer bench counted 35 failures.
+  previous frame's decision. The sequencer bench counted 35 failures on the
+  first release and 583 on the RTL with its two resets (``signoff sim
+  signoff/jalstim.toml logic --corner tt`` on a patched copy of 920095f).
+- **reset_stops_any_tick.** The synchronised rst_n stops the frame in any
+  tick, so a reset in a phase cuts it. The sequencer bench counted 4658
+  failures on a patched copy of 920095f.
 - **keeper_gates_swapped.** The keeper's two gates swapped in the bridge,
-  caught by function_corners.
+  caught by function_corners. It also moves a figure of the model: the
+  bridge's own charge in a frame, which the model adds each frame, went from
+  0.003 nC to 18.5 nC at 1 mA and tt, and charge_error_pct to 37.1%
+  (``signoff sim signoff/jalstim.toml stim --corner tt --at istim=1e-3`` on a
+  patched copy of 1984311, bridge charge from jalstim.measure.bridge_charge).
+- **shifter_off_wrong_side.** The level shifter's OFF pull-down sits on the
+  other side of the latch, so OFF turns every switch on instead of off. With
+  VDDH up before VDD, 3.51 nC crossed the electrode outside the phases at tt,
+  over the startup row's 1 nC (``signoff sim signoff/jalstim.toml startup
+  --corner tt`` on a patched copy of 182bc8a).
 - **dd_via_missing.** The via that joins the copier diode's drain to its
   cascode left out of the hold's layout script, caught by the hold's LVS.

@@ -257,3 +257,74 @@ VCASN), the passive crossings leave the extracted hold at 1.34 and 2.11%
 droop (tt and ss with res and cap low), the first-frame error is 0.02 to
 0.19% over the corners, and bal_en registered at tick 2 leaves every
 bal_en-low frame whole.
+
+Review of the finished design
+-----------------------------
+
+The first release, with every configuration in SIGNOFF PASS, was read again
+with its netlists, extractions and benches, and whole-circuit and block decks
+were run at one corner to show each case. The two findings and the three open
+items of the pending list were then repaired, each at its cause, and no limit
+was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 34 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A sag of VDD latched a phase switch on. At ss_cold with IREF 10 uA,
+       VDD falling from 1.62 to 0.88 V in phase 1 and held for 420 us left
+       PH1's shifter on with its input low and OFF low, 1 mA of DC, -359 nC at
+       the end of the sag. The shifters stopped following below about 0.95 V,
+       while vddok tripped at 0.81 V and followed VDDH.
+     - high
+     - vddok compares VDD with a reference of its own (a thin PMOS drop and a
+       thick NMOS drop on a native device's current), so its falling trip is
+       1.198 to 1.221 V at every corner and crossing and does not move with
+       VDDH. The shifters have weaker latch loads and wider pull-downs and
+       work down to 0.60 to 0.84 V. A second level about 250 mV higher gives
+       VDD_OK to the sequencer, which then ends its frames between pulses, so
+       a slow sag never cuts a pulse in half.
+     - project rows sag_charge and sag_residual (every corner), sag_block at
+       every corner and crossing (design notes), planted fault
+       shifter_off_wrong_side
+   * - A reset in phase 1 left half a pulse: rst_n low for 17 us in phase 1
+       at tt and 1 mA stopped phase 1 at -45.1 nC and dropped phase 2, 10.0 nC
+       two frames later.
+     - medium
+     - The power-up reset is a port of its own, por_n, which acts at once.
+       rst_n is synchronised and stops the frame only from the end of tick 15,
+       never between phase 1 and phase 2.
+     - project row reset_residual (every corner), sequencer bench (rst_n in
+       every tick), planted fault reset_stops_any_tick
+   * - The extracted hold read 3.56% against its own 3% at ff, 70 C and VDDA
+       4.5 V, because the step compensation was driven by INJB, whose swing is
+       VDDA.
+     - medium
+     - The compensation units swing between the copier diode's drain level,
+       sampled with smp, and 0 V, switched by INJ inside the block, so they see
+       the array's own drain swing and no supply.
+     - hold configuration, row copy_error_small_low_supply (ff_hot, 70 C,
+       4.5 V)
+   * - rst_n was released with no reset synchroniser, so a release near a
+       clock edge could take the flops out of reset a cycle apart.
+     - low
+     - por_n leaves reset through a two-flop reset synchroniser and rst_n
+       through a two-flop synchroniser.
+     - sequencer bench (releases from 3 ns before to 3 ns after an edge)
+   * - inj was combinational on flops that load at the edge where ph1 rises,
+       so a changed decision could give a pulse as long as a clock-to-Q skew.
+     - low
+     - inj is a flop loaded with the values that the phase and decision flops
+       take at the same edge.
+     - sequencer bench (every inj edge on a phase edge)
+   * - CI logs did not show what was still open, and the last whole run took
+       166 CPU minutes against 150.
+     - low
+     - make test ends by printing signoff/pending. The decks guard only the
+       clock edges of ticks 99 to 17, where the outputs switch, with one
+       breakpoint 20 ns ahead of each, and no longer those of the idle ticks.
+     - whole .ci/run, timed in the README
