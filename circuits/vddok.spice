@@ -67,7 +67,7 @@ xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=7 nf=1 ad=0.1218
 
 * WARNING HYSTERESIS
 * One more unit pulls WLOW up while WGOOD is low
-xwhmir WHYS WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 91 mV
+xwhmir WHYS WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 92 mV
 xwhsw WLOW WGOOD WHYS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; open while VDD is above the warning
 
 * WARNING INVERTERS

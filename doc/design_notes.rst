@@ -119,7 +119,61 @@ Stimulator and level shifters
   (step_off_end_v). A 20 fF
   MIM from REF to VDD, tried to hold REF on a falling VDD, made this window
   several times longer and was removed, since REF follows a sag without it.
-  The shifters follow their inputs at 1.1 V at every corner.
+  The shifters follow their inputs at 1.1 V at every corner. OK stays low
+  through the step at every corner (step_ok_high_us is 0, vddok_block on
+  a76f500), because the warning's sense needs a native drop more than the
+  trip's, which WREF does not reach after the step.
+- **Pulses cut by a slow sag of the core rail.** When VDD falls at about
+  1.5 mV/us through the falling trip during a pulse, OFF opens the switches
+  wherever the pulse stands. A cut near the end of phase 1, or in the 10 us
+  gap before phase 2, leaves up to 50 nC on the electrode. The balance
+  removes at most about 15 nC a frame, so two frames after the rail recovers
+  the residual would still be above 8 nC. vddok now gives the sequencer an
+  early warning, OK, which is high while VDD lies above a second level W and
+  low whenever OFF is high. The sequencer treats a low OK like its controller
+  reset, so the frame in progress runs to the end of its phase 2 and no new
+  frame starts. A pulse lasts 110 us plus up to 5 us of synchroniser delay,
+  in which VDD falls by 173 mV, so W falling must lie at least that far
+  above the falling trip. We keep 200 mV, and W rising must lie at least
+  40 mV under 1.595 V, the trough of 50 mVpp ripple on 1.62 V.
+
+  W comes from a second detector of the trip's kind. A copy of the reference
+  branch (WREF) drives three mirror units into WLOW against a thick NMOS of
+  twice xsense's length, whose source sits on a native device with its gate
+  on its drain (W 0.42, L 7). WLOW falls once VDD covers a thin PMOS drop, a
+  thick NMOS drop and the native drop. That drop is a native device carrying
+  a multiple of a native current, so it moves little over the corners, and W
+  falling lies 230 to 261 mV above the falling trip. One more mirror unit
+  joins while WGOOD is low, which gives 47 to 92 mV of hysteresis. OK is the
+  NOR of WBAD and OFF, with thick-oxide devices on OFF, so it is held low
+  while OFF is high even where VDD is too low for the warning's inverters.
+  OK drives 10 fF and a minimum core inverter in both benches. The levels at
+  every corner are in the sag table of the crossings section. In
+  vddok_block, where VDD ramps at 9 mV/us, OK rises at 1.531 to 1.587 V and
+  falls at 1.326 to 1.470 V, since WLOW lags the faster ramp most at ss and
+  0 C. There OK stays under 1.1 mV while OFF is high, at power-up and
+  through the 20 us dip, and rises 0.55 to 1.20 us after VDD returns from
+  the dip (ok_while_off_max_v and ok_release_us, ``signoff sim
+  benches/blocks/blocks.toml vddok_block --corner C`` and ``make crossings
+  CROSSING_BENCHES="sag_block vddok_block"`` on a76f500).
+
+  The monitor's static current with VDD up (static_up_na, vddok_block on
+  182bc8a and on a76f500) went from 6.2 to 11.6 nA at tt, from 0.95 to
+  1.84 nA at ss_cold and from 54.1 to 91.0 nA at ff_hot, which is also the
+  largest of the crossings (ff_rh). The added current is almost all from
+  VDD, four native currents for WREF and the mirror. With VDD at 0 the draw
+  is unchanged (static_down_na 0.075 nA at tt and 0.61 nA at ff_hot).
+- **Warning branch on the trip's reference.** The first warning branch hung
+  its four mirror units and its sense gate on REF. On a falling VDD only the
+  native current pulls REF down, a fraction of a nanoampere at ss and 0 C,
+  and the added gates slowed it. In the 0.88 V sag of sag_block OFF rose at
+  0.979 V instead of 1.076 V at ss_cold and at 0.918 V instead of 0.994 V at
+  ss_hi, where OK fell no earlier than OFF. The falling trip moved from
+  1.198 to 1.1965 V and the margin over the shifters from 363 to 361 mV
+  (``signoff sim benches/blocks/blocks.toml sag_block --corner C`` on
+  c258938, with C ss_cold and ss_cold_high_supply). The warning now has a
+  reference branch of its own, at the cost of one more native current, and
+  the trip's figures are within 0.5 mV of those of 5222063 again.
 
 Subtractor and comparator
 -------------------------
@@ -461,11 +515,13 @@ output made its last edge, so an edge came in both directions at that VDD,
 and the table gives the highest of the three shifters. The margin is the
 falling trip less the shifters' lowest VDD at the same VDDH, the worst of
 the three. A second core rail falls from the corner's VDD to 0.88 V in 40 us
-while IN is high, as in the sag above, and the last column is VDD when OFF
-rises there. The main corners come from ``signoff sim
-benches/blocks/blocks.toml sag_block --corner C`` and the crossings from
-``make crossings CROSSING_BENCHES="sag_block vddok_block"``, all on
-5222063.
+while IN is high, as in the sag above, and OFF in the sag is VDD when OFF
+rises there. The warning levels are the VDD at which OK crosses half of VDD
+on the same ramps, and the warning margin is the warning's falling level less
+the falling trip, the worst of the three VDDH. The main corners come from
+``signoff sim benches/blocks/blocks.toml sag_block --corner C`` and the
+crossings from ``make crossings CROSSING_BENCHES="sag_block vddok_block"``,
+all on a76f500.
 
 .. list-table::
    :header-rows: 1
@@ -476,60 +532,94 @@ benches/blocks/blocks.toml sag_block --corner C`` and the crossings from
      - Shifters' lowest VDD (V)
      - Margin (mV)
      - OFF in the sag (V)
+     - Warning falling (V)
+     - Warning rising (V)
+     - Warning margin (mV)
    * - tt
      - 1.221
-     - 1.282
+     - 1.281
      - 0.738
      - 483
-     - 1.184
+     - 1.183
+     - 1.460
+     - 1.511
+     - 239
    * - ss_cold
      - 1.198
      - 1.285
      - 0.835
      - 363
-     - 1.076
+     - 1.075
+     - 1.428
+     - 1.519
+     - 230
    * - ff_hot
      - 1.216
      - 1.272
      - 0.601
-     - 614
-     - 1.204
+     - 615
+     - 1.203
+     - 1.477
+     - 1.523
+     - 261
    * - ss_hi
      - 1.198
      - 1.285
      - 0.835
      - 363
      - 0.994
+     - 1.428
+     - 1.519
+     - 230
    * - ff_lo
      - 1.216
      - 1.272
      - 0.601
-     - 614
+     - 615
      - 1.206
+     - 1.477
+     - 1.524
+     - 261
    * - tt_rh
      - 1.221
-     - 1.282
+     - 1.281
      - 0.738
      - 483
-     - 1.184
+     - 1.183
+     - 1.460
+     - 1.511
+     - 239
    * - tt_rl
      - 1.221
-     - 1.282
+     - 1.281
      - 0.738
      - 483
-     - 1.184
+     - 1.183
+     - 1.460
+     - 1.511
+     - 239
    * - ss_rl
      - 1.198
      - 1.285
      - 0.835
      - 363
-     - 1.076
+     - 1.075
+     - 1.428
+     - 1.519
+     - 230
    * - ff_rh
      - 1.216
      - 1.272
      - 0.601
-     - 614
-     - 1.204
+     - 615
+     - 1.203
+     - 1.477
+     - 1.523
+     - 261
+
+Against 5222063 the trips moved by 0.3 mV or less and OFF in the sag by
+1 mV or less, which lies within the bench's 200 ns step (up to 5.5 mV of VDD
+in the sag).
 
 The falling trip at VDDH 4.5 V and at 5.5 V differs by less than 0.01 mV at
 every corner (trip_vddh_shift_mv), because the detector runs from VDD alone.
@@ -541,6 +631,16 @@ at 0.99 V, because VDD falls from 1.98 V there (27.5 mV/us) and the
 detector charges LOW with a fraction of a nanoampere at ss and 0 C. That is
 still 159 mV above the shifters' lowest VDD, and OUT stays under 1 uV
 through every sag (sag_out_max_v).
+
+The warning falls at least 230 mV above the falling trip (ss, 0 C) and rises
+at least 71 mV under 1.595 V (warn_headroom_mv, ff, 70 C). Its hysteresis is
+51 mV at tt, 92 mV at ss and 47 mV at ff, and its levels at VDDH 4.5 V and
+5.5 V differ by less than 0.001 mV (warn_vddh_shift_mv). OK moves once each way
+on the ramps (ok_extra_edges_us is 0) and stays under 19 mV while OFF is
+high (ok_while_off_max_v). In the sag OK falls 7.8 to 13.8 us before OFF
+rises at every corner but ss_hi, where it falls at 1.04 V, 1.7 us ahead of
+OFF, because WLOW charges as slowly as LOW there. That sag falls about
+eighteen times faster than the one that the warning is for.
 
 Budgets of the plan
 -------------------
