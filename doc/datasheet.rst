@@ -48,7 +48,8 @@ Pins
    * - VDD_OK
      - out
      - Supply warning at core level, to the sequencer: high while VDD lies
-       above the warning level (about 1.46 V falling, 1.51 V rising)
+       above the warning level (1.428 to 1.477 V falling, 1.511 to 1.524 V
+       rising over the corners and crossings)
    * - VDDH, VDDA
      - supply
      - One 4.5 to 5.5 V supply on two pins (bridge, engine). They must never be
@@ -137,7 +138,7 @@ the corners. Below its trip (1.198 to 1.221 V falling, 1.272 to 1.288 V
 rising, at every corner and crossing) OFF forces every level shifter's
 outputs to the state that opens every switch and holds inj low. The shifters
 still follow their inputs down to 0.60 to 0.84 V, at least 363 mV under the
-trip. About 250 mV above the trip, VDD_OK warns the sequencer, which then
+trip. 230 to 261 mV above the trip, VDD_OK warns the sequencer, which then
 starts no new frame, so a sag slower than about 1.5 mV/us ends the pulses
 whole before OFF opens the switches. A faster fall, such as a dip to 0 in
 0.1 us, can still cut a pulse, and the balance removes what it leaves

@@ -499,9 +499,10 @@ droop_low_supply (0.64%, ``signoff sim signoff/jalstim.toml droop --corner
 ff_hot --at temp=70 --at vdd=1.62 --at vddh=4.5``). Every figure of the
 table now meets its budget. The res and cap corners leave the bridge, shifters and
 supply monitor unchanged, because they hold no kit resistor or capacitor.
-vddok's largest static current is 54 nA at ff_rh (37 nA from VDD and 17 nA
-from VDDH) and lsup's 21 nA, also at ff_rh. At tt vddok draws 5.4 nA from
-VDD, about 10 nW of the balance path's power.
+vddok's largest static current, with its warning branch, is 91.0 nA at
+ff_rh (74.1 nA from VDD and 16.9 nA from VDDH), and lsup's 21 nA, also at
+ff_rh. At tt vddok draws 11.6 nA, about 20 nW of the balance path's power
+(``vddok_block`` on a76f500).
 
 Supply monitor against the shifters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -10,7 +10,9 @@ if the difference lies outside a dead zone of about 14 mV a copy of that current
 held on a MIM capacitor, joins the next phase that reduces the residual. Every
 analog path runs on g5v0d10v5 devices from the 5 V supply, so the 1.8 V core
 rail that it shares with the digital controller reaches only logic and level
-shifter inputs.
+shifter inputs. A supply monitor referenced to VDD alone opens every switch
+before the shifters stop following, and warns the sequencer early enough that
+a slow sag of the core rail, like a controller reset, ends the pulses whole.
 
 The technique follows H. A. Yiğit et al., "Charge Balance Circuit for Constant
 Current Neural Stimulation with Less than 8 nC Residual Charge", Section II. That
@@ -30,7 +32,8 @@ op-amp.
            comparator (window, ±14 mV at the electrode) ── UP, DN ──► sequencer (SystemVerilog, 100 kHz)
                                                                             │ 1.8 V controls
                                                                             ▼
-                                              vddok ──► lsup level shifters ──► 5 V switch gates
+                          VDD_OK ◄── vddok ──► lsup level shifters ──► 5 V switch gates
+                       (to sequencer)    OFF
 ```
 
 ## Datasheet
@@ -79,7 +82,7 @@ Then:
 
 ```
 make sim     # six cycles at 1 mA from +100 mV at the typical corner
-make test    # unit tests, then signoff run on every configuration in signoff/
+make test    # unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
 Both build the sequencer, its clock vectors and the layouts that they need.
