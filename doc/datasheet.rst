@@ -142,7 +142,7 @@ trip. 230 to 261 mV above the trip, VDD_OK warns the sequencer, which then
 starts no new frame, so a sag slower than about 1.5 mV/us ends the pulses
 whole before OFF opens the switches. A faster fall, such as a dip to 0 in
 0.1 us, can still cut a pulse, and the balance removes what it leaves
-(dip_residual row). The monitor draws a few nanoamperes from VDD at tt. The
+(dip_residual row). The monitor draws about 12 nA at tt. The
 design notes give every level at every corner and crossing.
 
 Operating conditions
