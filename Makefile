@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout plots sim blocks mismatch long-train crossings unit signoff test clean
+.PHONY: all rtl layout plots sim blocks mismatch long-train ripple-currents crossings unit signoff test clean
 
 all: rtl
 
@@ -98,6 +98,19 @@ plots: rtl layout $(MISMATCH_VALUES)
 		klayout -zz -rd gds=$$gds -rd png=build/plots/$$(basename $$gds .gds).png -r doc/layout/picture.py; \
 	done
 	$(PYTHON) -m jalstim.plots build/plots doc/plots $(MISMATCH_VALUES)
+
+# RIPPLE AT BOTH CURRENTS
+# Outside CI: the ripple bench's 200 uA and 1 mA groups at the corners of its
+# row, into build/ripple_currents/CORNER.log.
+RIPPLE_CORNERS := tt ss_cold
+ripple-currents: rtl layout
+	mkdir -p build/ripple_currents
+	@status=0; for corner in $(RIPPLE_CORNERS); do \
+		echo "== ripple at 200 uA and 1 mA, $$corner"; \
+		$(SIGNOFF) sim benches/long.toml ripple_currents --corner $$corner \
+			--out build/ripple_currents/$$corner > build/ripple_currents/$$corner.log 2>&1 || status=1; \
+		cat build/ripple_currents/$$corner.log; \
+	done; exit $$status
 
 # CORNER CROSSINGS
 # Each block's shortest bench at every crossing in benches/blocks/blocks.toml,

@@ -4,7 +4,7 @@ jalstim balance charge under ripple on the core rail
 * three frames with 50 mVpp 20 MHz square ripple on VDD from tick 0 to the end
 * of the injecting phase. The bal_en low frame carries ripple through both
 * phases only, since it samples nothing that is used, and is the reference for
-* either sign. jalstim/ripple.py runs the 2 uA and 10 uA groups side by side.
+* either sign. jalstim/ripple.py runs each group as a run of its own.
 .param vcm=1.75 trst=2u tframe=25u iref=2u
 
 vsup_src vddh_s 0 {vddh}

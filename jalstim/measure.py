@@ -115,22 +115,20 @@ def check_same_current(group, tolerance=0.01):
             + ", ".join(f"{charge * 1e9:.3f} nC" for charge in charges))
 
 
-def balance_charge(frame, reference):
-    """Charge that the balance added to the injecting phase of a frame.
-
-    The reference is a frame at the same stimulation current with bal_en low.
-    Phase 1 injects for EL above ELCOM, phase 2 for EL below."""
-    if frame.difference >= 0:
-        return frame.charge1 - reference.charge1
-    return frame.charge2 - reference.charge2
+def injecting_charge(frame):
+    """Charge of the phase that carries the balance: phase 1 for EL above
+    ELCOM, phase 2 for EL below."""
+    return frame.charge1 if frame.difference >= 0 else frame.charge2
 
 
-def slope_ua_per_mv(small, large, reference):
-    """Balance transconductance from two frames of one sign, uA/mV."""
+def slope_ua_per_mv(small, large):
+    """Balance transconductance from two frames of one sign at one stimulation
+    current, uA/mV. The stimulation charge of the injecting phase is the same in
+    both, so it drops out of the slope."""
     delta_v = abs(large.difference) - abs(small.difference)
     if (small.difference >= 0) != (large.difference >= 0) or abs(delta_v) < 1e-3:
         raise WaveformError("slope needs two differences of one sign, 1 mV or more apart")
-    delta_q = balance_charge(large, reference) - balance_charge(small, reference)
+    delta_q = injecting_charge(large) - injecting_charge(small)
     return delta_q / PHASE_SECONDS / delta_v * 1e-3 * 1e6
 
 
@@ -145,18 +143,20 @@ def check_common_mode(found, vcm, tolerance=10e-3):
 def gm_figures(table, vcm):
     """Slopes for each sign and stimulation current.
 
-    The record holds, for each current, a frame with bal_en low and then frames
-    with bal_en high at +25, +50, -25 and -50 mV."""
-    found = need_frames(frames(table), 10)
+    The record holds, for each current, frames with bal_en high at +25, +50,
+    -25 and -50 mV. A frame that does not inject in the phase of its sign
+    voids the run."""
+    found = need_frames(frames(table), 8)
     check_common_mode(found, vcm)
     slopes = {}
-    for label, group in (("200u", found[0:5]), ("1m", found[5:10])):
+    for label, group in (("200u", found[0:4]), ("1m", found[4:8])):
         check_same_current(group)
-        reference, plus25, plus50, minus25, minus50 = group
-        if reference.injected1 or reference.injected2:
-            raise WaveformError("reference frame injected with bal_en low")
-        slopes[f"pos_{label}"] = slope_ua_per_mv(plus25, plus50, reference)
-        slopes[f"neg_{label}"] = slope_ua_per_mv(minus25, minus50, reference)
+        for frame in group:
+            if not (frame.injected1 if frame.difference >= 0 else frame.injected2):
+                raise WaveformError(f"void run: no injection in the frame at {frame.phase1[0]:.6g} s")
+        plus25, plus50, minus25, minus50 = group
+        slopes[f"pos_{label}"] = slope_ua_per_mv(plus25, plus50)
+        slopes[f"neg_{label}"] = slope_ua_per_mv(minus25, minus50)
     return slopes
 
 

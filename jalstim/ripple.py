@@ -1,7 +1,9 @@
-"""Ripple bench: the 200 uA and 1 mA groups of benches/ripple.sp as two ngspice
-runs side by side, each on one thread, for a signoff command bench.
+"""Ripple bench: groups of benches/ripple.sp, one for each stimulation current
+named, as ngspice runs side by side, each on one thread, for a signoff command
+bench. signoff/jalstim.toml runs the 200 uA group, whose shift is the larger at
+both corners; make ripple-currents runs both.
 
-Usage: python3 -m jalstim.ripple"""
+Usage: python3 -m jalstim.ripple [200u] [1m]"""
 
 import os
 import sys
@@ -11,17 +13,19 @@ from jalstim.runs import environment, simulate_all
 from jalstim.waveforms import WaveformError
 
 DECK = "benches/ripple.sp"
-GROUPS = (("200u", 2e-6), ("1m", 10e-6))
+GROUPS = {"200u": 2e-6, "1m": 10e-6}
+DEFAULT = ("200u",)
 MINUTES = 28
 
 
-def runs():
+def runs(labels=tuple(GROUPS)):
     """(name, deck, parameters, table) of each group."""
-    return [(label, DECK, {"iref": iref}, "ripple.dat") for label, iref in GROUPS]
+    return [(label, DECK, {"iref": GROUPS[label]}, "ripple.dat") for label in labels]
 
 
 def main(argv):
-    if len(argv) != 1:
+    labels = tuple(argv[1:]) or DEFAULT
+    if any(label not in GROUPS for label in labels) or len(set(labels)) != len(labels):
         print(__doc__.strip().splitlines()[-1], file=sys.stderr)
         return 2
     try:
@@ -31,7 +35,7 @@ def main(argv):
         return 2
     root = os.path.abspath(".")
 
-    tables, failures = simulate_all(root, header, netlist, folder, runs(), len(GROUPS), MINUTES)
+    tables, failures = simulate_all(root, header, netlist, folder, runs(labels), len(labels), MINUTES)
     shifts = {}
     for label, table in tables.items():
         try:

@@ -104,10 +104,9 @@ def test_residual_needs_six_cycles():
 
 # BALANCE TRANSCONDUCTANCE
 
-def gm_record(gm_ua_per_mv, vcm=1.75, stim=1e-3):
+def gm_record(gm_ua_per_mv, vcm=1.75, stim=1e-3, skip=None):
     frames = []
     for current in (0.2e-3, 1e-3):
-        frames.append(plain(0.05, current=current))
         for difference in (0.025, 0.05, -0.025, -0.05):
             extra = gm_ua_per_mv * 1e3 * abs(difference) * 1e-6
             frame = plain(difference, current=current)
@@ -115,6 +114,8 @@ def gm_record(gm_ua_per_mv, vcm=1.75, stim=1e-3):
                 frame.update(current1=current + extra, inject=1)
             else:
                 frame.update(current2=current + extra, inject=2)
+            if len(frames) == skip:
+                frame.update(current1=current, current2=current, inject=0)
             frames.append(frame)
     return record(frames, vcm=vcm)
 
@@ -136,10 +137,21 @@ def test_gm_void_when_elcom_misses_vcm():
         measure.gm_figures(gm_record(2.0, vcm=1.77), 1.75)
 
 
+def test_gm_void_without_injection():
+    with pytest.raises(WaveformError, match="no injection"):
+        measure.gm_figures(gm_record(2.0, skip=5), 1.75)
+
+
+def test_gm_larger_difference_first_turns_the_sign():
+    found = measure.frames(gm_record(2.0))
+    assert measure.slope_ua_per_mv(found[1], found[0]) == pytest.approx(2.0, rel=2e-3)
+    assert measure.slope_ua_per_mv(found[0], found[1]) == pytest.approx(2.0, rel=2e-3)
+
+
 def test_slope_refuses_mixed_signs():
     found = measure.frames(gm_record(2.0))
     with pytest.raises(WaveformError):
-        measure.slope_ua_per_mv(found[1], found[3], found[0])
+        measure.slope_ua_per_mv(found[1], found[3])
 
 
 # RIPPLE

@@ -53,6 +53,15 @@ def test_deck_needs_the_parameter_it_sets(tmp_path):
 
 def test_groups_run_at_their_own_reference_currents():
     assert [(name, parameters["iref"]) for name, _, parameters, _ in ripple.runs()] == [("200u", 2e-6), ("1m", 10e-6)]
+    assert [(name, parameters["iref"]) for name, _, parameters, _ in ripple.runs(("1m",))] == [("1m", 10e-6)]
+
+
+@pytest.mark.parametrize("arguments", [["500u"], ["200u", "200u"]])
+def test_main_refuses_an_unknown_or_repeated_group(arguments):
+    result = subprocess.run([sys.executable, "-m", "jalstim.ripple"] + arguments, cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "Usage" in result.stderr
 
 
 def run_fake(tmp_path, script):
