@@ -792,6 +792,25 @@ Sequencer and benches
   startup deck guards every edge up to its first frame, and the sag deck
   every edge, because its supplies move outside the frame's ticks and its
   frames start again off the grid.
+- **CI over its CPU budget.** The whole CI run of 4c756f8, with the sag and
+  reset benches and the new faults, took 26 minutes 51 seconds and 175 CPU
+  minutes against 150. The ripple bench alone kept four single-thread runs
+  busy for about 20 minutes each, because every 20 MHz period costs about 24
+  time points. Two benches were cut with no row moved:
+
+  - The gm bench took the balance charge of each frame as its injecting
+    phase less the same phase of a bal_en-low frame, and then the slope
+    between 25 and 50 mV, in which that reference cancels. The bal_en-low
+    frames are gone, eight frames instead of ten. At tt and vcm 1.75 V the
+    eight-frame deck gave 1.9107, 1.9119, 1.9111 and 1.9116 uA/mV against
+    1.9107, 1.9117, 1.9103 and 1.9118 from the ten-frame deck of the CI run
+    (``signoff sim signoff/jalstim.toml gm --corner tt --at vcm=1.75`` on
+    3fcfb0f's deck).
+  - CI runs the ripple bench's 200 uA group only. In the CI run of 4c756f8
+    the 1 mA group read 0.023 and 0.023% at tt and 0.022 and 0.033% at
+    ss_cold against 0.024 and 0.047%, and 0.028 and 0.063%, for 200 uA, whose
+    VCASN line is the weakest. ``make ripple-currents`` runs both groups at
+    tt and ss_cold, outside CI.
 - **Sequencer testbench.** The self-checking bench (benches/logic) follows a
   reference model through 13 frames of decisions around the load edges, a
   controller reset in every tick of a frame (for one tick and for 16 to 115

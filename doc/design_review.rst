@@ -322,9 +322,15 @@ was eased.
        take at the same edge.
      - sequencer bench (every inj edge on a phase edge)
    * - CI logs did not show what was still open, and the last whole run took
-       166 CPU minutes against 150.
-     - low
+       166 CPU minutes against 150. With the sag and reset benches added, a
+       whole run of 4c756f8 took 175.
+     - medium
      - make test ends by printing signoff/pending. The decks guard only the
        clock edges of ticks 99 to 17, where the outputs switch, with one
-       breakpoint 20 ns ahead of each, and no longer those of the idle ticks.
-     - whole .ci/run, timed in the README
+       breakpoint 20 ns ahead of each. The gm bench drops its bal_en-low
+       frames, whose charge cancels in the slope between two injecting frames
+       of one sign at the row's stimulation current. CI runs the ripple bench's
+       200 uA group, which read the larger shift at both corners, and make
+       ripple-currents runs the 1 mA group beside it, with its results in the
+       design notes.
+     - whole .ci/run, timed in the README; make ripple-currents

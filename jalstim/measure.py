@@ -339,19 +339,26 @@ def charge_outside_phases_nc(table, guard=2e-6):
     return total * 1e9
 
 
+def frames_low_in_phase1(table, name):
+    """The record's frames, and the indices of those in whose phase 1 the
+    signal falls under half of its peak."""
+    time = column(table, "time")
+    signal = column(table, name)
+    level = 0.5 * float(signal.max())
+    found = frames(table)
+    low = []
+    for index, frame in enumerate(found):
+        inside = (time >= frame.phase1[0]) & (time <= frame.phase1[1])
+        if inside.any() and float(signal[inside].min()) < level:
+            low.append(index)
+    return found, low
+
+
 def dip_residual_nc(table, frames_after=2):
     """Residual charge a given number of frames after the frame whose phase 1
     holds a dip of the core rail, magnitude. The dip is where v(vdd_ip) falls
     under half of its peak."""
-    time = column(table, "time")
-    rail = column(table, "v(vdd_ip)")
-    level = 0.5 * float(rail.max())
-    found = frames(table)
-    dipped = []
-    for index, frame in enumerate(found):
-        inside = (time >= frame.phase1[0]) & (time <= frame.phase1[1])
-        if inside.any() and float(rail[inside].min()) < level:
-            dipped.append(index)
+    found, dipped = frames_low_in_phase1(table, "v(vdd_ip)")
     if len(dipped) != 1:
         raise WaveformError(f"{len(dipped)} frames with a core rail dip in phase 1, 1 expected")
     return charge_after_nc(table, need_frames(found, dipped[0] + frames_after + 1)[-1])
@@ -382,15 +389,7 @@ def sag_residual_nc(table, frames_after=2, recovered=0.98):
 def reset_residual_nc(table, frames_after=2):
     """Largest residual charge a given number of frames after each frame whose
     phase 1 sees the controller's reset (v(rstn) low), magnitude."""
-    time = column(table, "time")
-    request = column(table, "v(rstn)")
-    level = 0.5 * float(request.max())
-    found = frames(table)
-    reset = []
-    for index, frame in enumerate(found):
-        inside = (time >= frame.phase1[0]) & (time <= frame.phase1[1])
-        if inside.any() and float(request[inside].min()) < level:
-            reset.append(index)
+    found, reset = frames_low_in_phase1(table, "v(rstn)")
     if not reset:
         raise WaveformError("no frame with the reset asserted in phase 1")
     return max(charge_after_nc(table, need_frames(found, index + frames_after + 1)[-1])
