@@ -810,7 +810,10 @@ Sequencer and benches
     the 1 mA group read 0.023 and 0.023% at tt and 0.022 and 0.033% at
     ss_cold against 0.024 and 0.047%, and 0.028 and 0.063%, for 200 uA, whose
     VCASN line is the weakest. ``make ripple-currents`` runs both groups at
-    tt and ss_cold, outside CI.
+    tt and ss_cold, outside CI. On 21c4a9e it gave the same figures as that
+    CI run: at tt 0.0244 and 0.0470% at 200 uA and 0.0231 and 0.0231% at
+    1 mA (+40 and -40 mV), at ss_cold 0.0283 and 0.0629%, and 0.0223 and
+    0.0331%, all against the specification's 10%.
 - **Sequencer testbench.** The self-checking bench (benches/logic) follows a
   reference model through 13 frames of decisions around the load edges, a
   controller reset in every tick of a frame (for one tick and for 16 to 115
