@@ -7,7 +7,6 @@ import math
 import os
 import re
 import shutil
-import signal
 import subprocess
 import sys
 
@@ -16,8 +15,6 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 SLACK_SCRIPT = os.path.join(ROOT, "flow", "slack.tcl")
 CORNERS = ("slow", "fast")
 STAGE_FOLDER = os.path.join("sky130hd", "sequencer", "base")   # PLATFORM, DESIGN_NICKNAME, FLOW_VARIANT
-FLOW_MINUTES = 20
-SLACK_MINUTES = 5
 
 ROUTE_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.", re.M)
 ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\S+?)\.?\s*$", re.M)
@@ -90,25 +87,17 @@ def read(path):
 
 # RUNS
 
-def make(arguments, log_path, minutes, environment):
+def make(arguments, log_path, environment):
     """Runs the ORFS Makefile with its output in LOG_PATH. Raises FlowError
-    unless it exits 0 within MINUTES."""
+    unless it exits 0."""
     command = ["make", "--no-print-directory", "-C", environment["FLOW_HOME"], *arguments]
     with open(log_path, "w") as log:
         try:
             process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, env=environment,
-                                       start_new_session=True)
+                                       stdin=subprocess.DEVNULL, env=environment)
         except OSError as error:
             raise FlowError(f"make: {error}") from None
-        try:
-            code = process.wait(timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            # The tools run under make in its own process group, so stop the group.
-            os.killpg(process.pid, signal.SIGKILL)
-            process.wait()
-            raise FlowError(f"make {arguments[-1]} had not finished after {minutes} minutes; "
-                            f"see {log_path}") from None
+        code = process.wait()
     if code != 0:
         raise FlowError(f"make {arguments[-1]}: exit code {code}; see {log_path}")
 
@@ -136,14 +125,14 @@ def run_flow(folder):
         environment.pop(name, None)
     settings = [f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "NUM_CORES=2"]
 
-    make([*settings, "finish"], os.path.join(folder, "flow.log"), FLOW_MINUTES, environment)
+    make([*settings, "finish"], os.path.join(folder, "flow.log"), environment)
 
     logs = os.path.join(work, "logs", STAGE_FOLDER)
     figures = [("route_violations", route_violations(read(os.path.join(logs, "5_2_route.log"))))]
     for corner in CORNERS:
         stem = f"slack_{corner}"
         make([*settings, f"RUN_SCRIPT={SLACK_SCRIPT}", f"RUN_LOG_NAME_STEM={stem}", "run"],
-             os.path.join(folder, f"make_{stem}.log"), SLACK_MINUTES,
+             os.path.join(folder, f"make_{stem}.log"),
              dict(environment, SLACK_CORNER=corner))
         setup, hold = worst_slacks(read(os.path.join(logs, f"{stem}.log")), corner)
         figures += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold)]

@@ -10,7 +10,6 @@ import sys
 
 RTL = "rtl/sequencer.sv"
 BENCHES = (("sequencer_tb", "failures"), ("sequencer_reset_tb", "unknown_outputs"))
-SECONDS = 120
 
 SUMMARY = re.compile(r"^summary (\w+) checks (\d+) (\w+) (\d+)$")
 FAIL = re.compile(r"^FAIL \S")
@@ -53,12 +52,9 @@ def count(text, bench, figure):
 
 
 def run(command, folder):
-    """Raises LogicError unless COMMAND exits 0 within SECONDS; returns its output."""
+    """Raises LogicError unless COMMAND exits 0; returns its output."""
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
-                                timeout=SECONDS)
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"{command[0]} had not finished after {SECONDS} s")
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except OSError as error:
         raise LogicError(f"{command[0]}: {error}")
     if result.stderr.strip():

@@ -14,7 +14,6 @@ from jalstim.waveforms import WaveformError
 CURRENTS = (("200u", 200e-6), ("1m", 1e-3))
 OFFSETS = (("pos", 0.1), ("neg", -0.1))
 WORKERS = 4
-MINUTES = 20
 
 
 def runs():
@@ -67,7 +66,7 @@ def main(argv):
         return 2
     root = os.path.abspath(".")
 
-    tables, failures = simulate_all(root, header, netlist, folder, runs(), WORKERS, MINUTES)
+    tables, failures = simulate_all(root, header, netlist, folder, runs(), WORKERS)
     if failures:
         print("\n".join(f"model {failure}" for failure in failures), file=sys.stderr)
         return 1

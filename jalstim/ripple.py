@@ -15,7 +15,6 @@ from jalstim.waveforms import WaveformError
 DECK = "benches/ripple.sp"
 GROUPS = {"200u": 2e-6, "1m": 10e-6}
 DEFAULT = ("200u",)
-MINUTES = 28
 
 
 def runs(labels=tuple(GROUPS)):
@@ -35,7 +34,7 @@ def main(argv):
         return 2
     root = os.path.abspath(".")
 
-    tables, failures = simulate_all(root, header, netlist, folder, runs(labels), len(labels), MINUTES)
+    tables, failures = simulate_all(root, header, netlist, folder, runs(labels), len(labels))
     shifts = {}
     for label, table in tables.items():
         try:

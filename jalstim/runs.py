@@ -58,14 +58,11 @@ def start(root, folder, text):
                             stderr=subprocess.STDOUT, env=environment), log
 
 
-def finish(process, log, folder, minutes):
-    """Raises WaveformError unless the run ended cleanly."""
+def finish(process, log, folder):
+    """Raises WaveformError unless the run ended cleanly. A run is never
+    stopped here: signoff's own time-out ends the whole bench."""
     try:
-        code = process.wait(timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise WaveformError(f"{folder}: ngspice had not finished after {minutes} minutes")
+        code = process.wait()
     finally:
         log.close()
     with open(os.path.join(folder, "run.log")) as handle:
@@ -83,23 +80,23 @@ def environment():
         raise WaveformError(f"{missing.args[0]} is not set") from None
 
 
-def simulate(root, header, netlist, folder, run, minutes):
+def simulate(root, header, netlist, folder, run):
     """One run, (name, deck, parameters, table), in FOLDER/NAME. Returns the
     table that its deck wrote."""
     name, path, parameters, table = run
     where = os.path.join(folder, name)
     process, log = start(root, where, deck(root, header, netlist, path, name, parameters))
-    finish(process, log, where, minutes)
+    finish(process, log, where)
     return read_table(os.path.join(where, table))
 
 
-def simulate_all(root, header, netlist, folder, runs, workers, minutes):
+def simulate_all(root, header, netlist, folder, runs, workers):
     """The runs, at most WORKERS at once in the given order. Returns their
     tables by name and a line for each run that failed."""
     tables = {}
     failures = []
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(run[0], pool.submit(simulate, root, header, netlist, folder, run, minutes)) for run in runs]
+        futures = [(run[0], pool.submit(simulate, root, header, netlist, folder, run)) for run in runs]
         for name, future in futures:
             try:
                 tables[name] = future.result()

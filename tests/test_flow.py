@@ -75,14 +75,8 @@ def test_make_fails_on_a_failed_step(tmp_path):
     (tmp_path / "Makefile").write_text("finish:\n\t@echo routing\n\t@exit 3\n")
     log = tmp_path / "flow.log"
     with pytest.raises(FlowError, match="exit code"):
-        flow.make(["finish"], str(log), 1, dict(os.environ, FLOW_HOME=str(tmp_path)))
+        flow.make(["finish"], str(log), dict(os.environ, FLOW_HOME=str(tmp_path)))
     assert "routing" in log.read_text()
-
-
-def test_make_stops_a_step_that_runs_too_long(tmp_path):
-    (tmp_path / "Makefile").write_text("finish:\n\t@sleep 30\n")
-    with pytest.raises(FlowError, match="had not finished"):
-        flow.make(["finish"], str(tmp_path / "flow.log"), 0.02, dict(os.environ, FLOW_HOME=str(tmp_path)))
 
 
 def test_main_prints_the_figures(monkeypatch, capsys, tmp_path):

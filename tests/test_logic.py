@@ -113,8 +113,7 @@ def test_main_fails_when_the_rtl_does_not_compile(tmp_path):
     assert "iverilog" in result.stderr
 
 
-@pytest.mark.parametrize("command", [["sh", "-c", "exit 3"], ["sleep", "5"], ["no-such-simulator"]])
-def test_run_refuses_a_failed_command(tmp_path, monkeypatch, command):
-    monkeypatch.setattr(logic, "SECONDS", 0.5)
+@pytest.mark.parametrize("command", [["sh", "-c", "exit 3"], ["no-such-simulator"]])
+def test_run_refuses_a_failed_command(tmp_path, command):
     with pytest.raises(LogicError):
         logic.run(command, str(tmp_path))

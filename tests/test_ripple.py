@@ -68,7 +68,7 @@ def run_fake(tmp_path, script):
     folder = str(tmp_path)
     log = open(os.path.join(folder, "run.log"), "w")
     process = subprocess.Popen(["sh", "-c", script], stdout=log, stderr=subprocess.STDOUT)
-    runs.finish(process, log, folder, 1)
+    runs.finish(process, log, folder)
 
 
 def test_finish_accepts_a_clean_run(tmp_path):
@@ -92,6 +92,6 @@ def test_main_needs_signoff_environment():
 
 def test_simulate_all_lists_a_run_that_cannot_start(tmp_path):
     tables, failures = runs.simulate_all(ROOT, "h", "n", str(tmp_path),
-                                         [("missing", "benches/none.sp", {}, "none.dat")], 1, 1)
+                                         [("missing", "benches/none.sp", {}, "none.dat")], 1)
     assert tables == {}
     assert len(failures) == 1 and failures[0].startswith("missing: ")
