@@ -1,18 +1,34 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout plots sim blocks mismatch long-train ripple-currents crossings unit signoff test clean
+# PYTHON
+# Every target runs the Python of a virtual environment made from
+# requirements.txt, so that an externally managed system Python does not
+# matter. It comes first on PATH, also for signoff's post commands.
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+PYTHON := $(abspath $(VENV))/bin/python3
+
+.PHONY: all venv rtl layout merged plots sim blocks mismatch long-train ripple-currents crossings unit signoff test clean
 
 all: rtl
+
+$(VENV_STAMP): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(VENV_STAMP)
 
 # RTL
 build/rtl/sequencer: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
-build/rtl/clock.vec: jalstim/clock.py
+build/rtl/clock.vec: jalstim/clock.py | $(VENV_STAMP)
 	mkdir -p build/rtl
 	$(PYTHON) -m jalstim.clock $@ 20
 
@@ -31,16 +47,28 @@ build/layout/%.gds: layout/%.tcl
 
 layout: $(LAYOUTS)
 
+# Magic's extraction of each drawn block with the schematic's fingers merged
+# back, which the whole-circuit benches simulate (the extracted key in
+# signoff/jalstim.toml). Each block's own configuration checks Magic's.
+MERGED := $(patsubst layout/%.tcl,build/merged/%.spice,$(wildcard layout/*.tcl))
+
+build/merged/%.spice: build/layout/%.gds circuits/%.spice jalstim/fingers.py | $(VENV_STAMP)
+	mkdir -p build/merged
+	$(SIGNOFF) extract signoff/$*.toml $* > build/merged/$*.log
+	$(PYTHON) -m jalstim.fingers $* build/extracted/$*.spice circuits/$*.spice $@
+
+merged: $(MERGED)
+
 # MAIN JOB
 # Six cycles at 1 mA from +100 mV on the whole circuit at the typical corner.
 # A drawn block is simulated from its layout, so the layout is built too.
-sim: rtl layout
+sim: rtl layout merged
 	$(SIGNOFF) sim signoff/jalstim.toml train --corner tt --at istim=1e-3 --at offset=0.1
 
 # BLOCK BENCHES
 BLOCK_BENCHES := hbridge_block lsup_block vddok_block sag_block subtractor_block deadzone_block hold_block
 CORNER ?= tt
-blocks:
+blocks: $(VENV_STAMP)
 	@set -e; for bench in $(BLOCK_BENCHES); do \
 		$(SIGNOFF) sim benches/blocks/blocks.toml $$bench --corner $(CORNER) -j 2; \
 	done
@@ -51,7 +79,7 @@ blocks:
 MISMATCH_SEEDS := 1 2
 MISMATCH_SAMPLES := 200
 MISMATCH_JOBS ?= 2
-mismatch:
+mismatch: rtl layout merged
 	mkdir -p build/mismatch
 	@set -e; for seed in $(MISMATCH_SEEDS); do \
 		echo "== deadzone, $(MISMATCH_SAMPLES) samples, seed $$seed"; \
@@ -74,7 +102,7 @@ MISMATCH_VALUES := $(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/s
 $(MISMATCH_VALUES):
 	@echo "$@ is missing: run make mismatch" >&2; exit 1
 
-long-train: rtl layout $(MISMATCH_VALUES)
+long-train: rtl layout merged $(MISMATCH_VALUES)
 	mkdir -p build/long_train
 	$(SIGNOFF) sim signoff/jalstim.toml model --corner tt --out build/long_train/model > build/long_train/model.log
 	$(SIGNOFF) sim signoff/jalstim.toml noise --corner tt --out build/long_train/noise > build/long_train/noise.log
@@ -87,7 +115,7 @@ long-train: rtl layout $(MISMATCH_VALUES)
 # samples and a picture of each drawn block, made into doc/plots/*.png. The
 # dead-zone distribution comes from the mismatch runs above.
 PLOT_CORNERS := tt ss_cold ff_hot
-plots: rtl layout $(MISMATCH_VALUES)
+plots: rtl layout merged $(MISMATCH_VALUES)
 	mkdir -p build/plots
 	@set -e; for corner in $(PLOT_CORNERS); do \
 		echo "== model at $$corner"; \
@@ -103,7 +131,7 @@ plots: rtl layout $(MISMATCH_VALUES)
 # Outside CI: the ripple bench's 200 uA and 1 mA groups at the corners of its
 # row, into build/ripple_currents/CORNER.log.
 RIPPLE_CORNERS := tt ss_cold
-ripple-currents: rtl layout
+ripple-currents: rtl layout merged
 	mkdir -p build/ripple_currents
 	@status=0; for corner in $(RIPPLE_CORNERS); do \
 		echo "== ripple at 200 uA and 1 mA, $$corner"; \
@@ -117,19 +145,20 @@ ripple-currents: rtl layout
 # one run at a time, into build/crossings.md. Failed runs stay in the table and
 # make the target fail.
 CROSSING_BENCHES ?= $(BLOCK_BENCHES)
-crossings:
+crossings: $(VENV_STAMP)
 	mkdir -p build
 	$(PYTHON) -m jalstim.crossings build/crossings.md $(CROSSING_BENCHES)
 
 # CHECKS
-unit:
+unit: $(VENV_STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
-	@set -e; for config in $(CONFIGS); do \
+# Every configuration runs, also after one has failed.
+signoff: rtl layout merged
+	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		$(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 # The open items are printed at the end of every run, failed or passed.
 test:
