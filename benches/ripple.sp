@@ -29,7 +29,7 @@ vdv dv_node 0 pwl(0 0.04 1224.9u 0.04 1225u -0.04 2224.9u -0.04 2225u 0.04 4224.
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
-tran 100n 5200u 0 1u
+tran 100n 5200u 0 5u
 set wr_singlescale
 set wr_vecnames
 wrdata ripple.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
