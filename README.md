@@ -72,33 +72,33 @@ and `signoff`, the sign-off command of these machines. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
 list, signoff/pending.
 
-Set-up, once in a clone:
-
-```
-python3 -m pip install -r requirements.txt
-```
-
-Then:
+From a clone, with any python3 first on PATH (an externally managed system
+Python included):
 
 ```
 make sim     # six cycles at 1 mA from +100 mV at the typical corner
 make test    # unit tests, signoff run on every configuration in signoff/, then signoff/pending
 ```
 
-Both build the sequencer, its clock vectors and the layouts that they need.
+The first target that needs Python makes a virtual environment in build/venv
+from requirements.txt and puts it first on PATH for every target, so that
+signoff's post commands run in it too. Both targets build the sequencer, its
+clock vectors, the layouts and their merged extractions.
+
 Other targets:
 
 | Target | Does |
 |---|---|
 | make blocks CORNER=tt | each block's own bench in benches/blocks at one corner |
 | make layout | build/layout/CELL.mag and .gds from each script in layout/ |
+| make merged | build/merged/CELL.spice, Magic's extraction of each drawn block with each schematic instance's fingers as one multiplied finger |
 | make mismatch | the dead-zone bench with 200 samples at seeds 1 and 2, into build/mismatch/deadzone.txt |
 | make long-train | the model over 10,000 frames at each current for every mismatch sample, into build/long_train/result.txt |
 | make plots | the datasheet's plots in doc/plots from signoff sim runs (needs make mismatch first) |
 | make crossings | each block bench at the corner crossings, into build/crossings.md |
 
-`.ci/run` installs the system and Python packages that it uses and runs
-`make test`.
+`.ci/run` installs the system packages that it uses and runs `make test`,
+which runs every configuration even after one has failed and fails at the end.
 
 ## Layout of the repository
 
