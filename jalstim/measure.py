@@ -177,62 +177,64 @@ def ripple_mvpp(table, frame, phases=1, from_tick0=True):
     return min(amplitudes), max(amplitudes)
 
 
-RIPPLE_GROUP = (
-    # (bal_en, sign of the difference, ripple on, phases spanned, from tick 0)
-    (False, +1, False, 2, True),
-    (True, +1, False, 2, True),
-    (True, -1, False, 2, True),
-    (False, +1, True, 2, False),
-    (True, +1, True, 1, True),
-    (True, -1, True, 2, True),
-)
+RIPPLE_CASES = {
+    # case: (bal_en, sign of the difference, phases under ripple, from tick 0)
+    "reference": (False, +1, 2, False),
+    "plus": (True, +1, 1, True),
+    "minus": (True, -1, 2, True),
+}
+RIPPLE_SETTLING = 1       # frames of the case without ripple ahead of the measured one
 
 
-def check_ripple_group(table, group, least_mvpp, most_quiet_mvpp):
-    for frame, (balance, sign, noisy, phases, from_tick0) in zip(group, RIPPLE_GROUP):
-        where = f"frame at {frame.phase1[0]:.6g} s"
+def ripple_frame(table, case, noisy, least_mvpp=40.0, most_quiet_mvpp=10.0):
+    """The measured frame of one ripple run. A frame of the run whose sign,
+    injection or rail differs from the plan for its case voids the run."""
+    balance, sign, phases, from_tick0 = RIPPLE_CASES[case]
+    found = need_frames(frames(table), RIPPLE_SETTLING + 1)
+    for index, frame in enumerate(found):
+        where = f"{case} frame at {frame.phase1[0]:.6g} s"
         if (frame.difference >= 0) != (sign > 0):
             raise WaveformError(f"{where}: difference {frame.difference * 1e3:.1f} mV has the wrong sign")
         injected = frame.injected1 or frame.injected2
         if injected != balance:
             raise WaveformError(f"{where}: injection {'missing' if balance else 'with bal_en low'}")
-        least, most = ripple_mvpp(table, frame, phases, from_tick0)
-        if noisy and least < least_mvpp:
-            raise WaveformError(f"{where}: {least:.1f} mVpp of ripple in one tick, {least_mvpp} expected")
-        if not noisy and most > most_quiet_mvpp:
-            raise WaveformError(f"{where}: {most:.1f} mVpp on a quiet rail")
+        measured = index == RIPPLE_SETTLING
+        if noisy and measured:
+            least, _ = ripple_mvpp(table, frame, phases, from_tick0)
+            if least < least_mvpp:
+                raise WaveformError(f"{where}: {least:.1f} mVpp of ripple in one tick, {least_mvpp} expected")
+        else:
+            _, most = ripple_mvpp(table, frame, 2, True)
+            if most > most_quiet_mvpp:
+                raise WaveformError(f"{where}: {most:.1f} mVpp on a quiet rail")
+    return found[RIPPLE_SETTLING]
 
 
-def ripple_shifts_pct(table, labels=("200u", "1m"), least_mvpp=40.0, most_quiet_mvpp=10.0):
-    """Change of the balance charge with ripple on, for each current and sign.
+def ripple_shifts_pct(group, label, **limits):
+    """Change of the balance charge with ripple on, for each sign at one
+    stimulation current.
 
-    The record holds one group of six frames for each stimulation current in
-    labels: bal_en low at +40 mV, bal_en high at +40 and -40 mV, all without
-    ripple, then the same three with ripple on, from tick 0 through the
-    injecting phase and through both phases in the bal_en low frame. The
-    balance charge is that of the injecting phase less the same phase of the
-    bal_en low frame under the same rail. A frame whose ripple, sign or
-    injection differs from that plan voids the run."""
-    size = len(RIPPLE_GROUP)
-    found = need_frames(frames(table), len(labels) * size)
+    group holds the table of each run by (case, ripple on): bal_en low at
+    +40 mV, bal_en high at +40 and -40 mV, each with and without ripple on its
+    measured frame, from tick 0 through the injecting phase and through both
+    phases in the bal_en low frame. The balance charge is that of the
+    injecting phase less the same phase of the bal_en low frame under the same
+    rail."""
+    measured = {}
+    for case in RIPPLE_CASES:
+        for noisy in (False, True):
+            if (case, noisy) not in group:
+                raise WaveformError(f"no {'ripple' if noisy else 'quiet'} run of the {case} case ({label})")
+            measured[case, noisy] = ripple_frame(group[case, noisy], case, noisy, **limits)
+    check_same_current(list(measured.values()))
     shifts = {}
-    for index, label in enumerate(labels):
-        group = found[index * size:(index + 1) * size]
-        check_ripple_group(table, group, least_mvpp, most_quiet_mvpp)
-        check_same_current(group)
-        quiet_reference, quiet_plus, quiet_minus, noisy_reference, noisy_plus, noisy_minus = group
-        for sign, quiet, noisy in (("pos", quiet_plus.charge1 - quiet_reference.charge1,
-                                    noisy_plus.charge1 - noisy_reference.charge1),
-                                   ("neg", quiet_minus.charge2 - quiet_reference.charge2,
-                                    noisy_minus.charge2 - noisy_reference.charge2)):
-            if quiet <= 0:
-                raise WaveformError(f"no balance charge without ripple ({sign}, {label})")
-            shifts[f"{sign}_{label}"] = abs(noisy - quiet) / quiet * 100.0
+    for sign, case, phase in (("pos", "plus", "charge1"), ("neg", "minus", "charge2")):
+        quiet, noisy = (getattr(measured[case, on], phase) - getattr(measured["reference", on], phase)
+                        for on in (False, True))
+        if quiet <= 0:
+            raise WaveformError(f"no balance charge without ripple ({sign}, {label})")
+        shifts[f"{sign}_{label}"] = abs(noisy - quiet) / quiet * 100.0
     return shifts
-
-
-def ripple_shift_pct(table, **keys):
-    return max(ripple_shifts_pct(table, **keys).values())
 
 
 def mean_over(time, signal, start, end):

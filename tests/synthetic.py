@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from jalstim.measure import RIPPLE_CASES
+
 STEP = 0.1e-6
 VDD = 1.8
 
@@ -72,3 +74,44 @@ def write(table, path):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.9e")
+
+
+BURSTS = {"reference": (2, False), "plus": (1, True), "minus": (2, True)}   # phases, from tick 0
+
+
+def rail(time, bursts, mvpp=50.0):
+    """Core rail with a square on alternate samples over each (frame, phases,
+    from tick 0) burst (the record is too coarse for 20 MHz)."""
+    voltage = np.full_like(time, VDD)
+    square = np.where(np.arange(time.size) % 2 == 0, 0.5, -0.5) * mvpp * 1e-3
+    for index, phases, from_tick0 in bursts:
+        start = 25e-6 + index * 1e-3 - 1e-6 + (0.0 if from_tick0 else 40e-6)
+        end = 25e-6 + index * 1e-3 + (95e-6 if phases == 1 else 155e-6)
+        inside = (time >= start) & (time < end)
+        voltage[inside] += square[inside]
+    return voltage
+
+
+def ripple_run(case, noisy, extra, current, settling_extra=None, bursts=None, mvpp=50.0):
+    """A settling frame and the measured frame of one case, with the extra
+    phase current of the balance in each."""
+    on, sign, _, _ = RIPPLE_CASES[case]
+    frames = []
+    for added in (extra if settling_extra is None else settling_extra, extra):
+        frame = {"difference": 0.04 * sign, "current1": current, "current2": current}
+        if on and sign > 0:
+            frame.update(current1=current + added, inject=1)
+        elif on:
+            frame.update(current2=current + added, inject=2)
+        frames.append(frame)
+    if bursts is None:
+        bursts = [(1,) + BURSTS[case]] if noisy else []
+    return record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, bursts, mvpp)})
+
+
+def ripple_group(plus=80e-6, minus=80e-6, noisy_plus=None, noisy_minus=None, current=0.2e-3, **keys):
+    """The six runs of one current, by (case, ripple on)."""
+    extras = {("reference", False): 0.0, ("reference", True): 0.0,
+              ("plus", False): plus, ("plus", True): plus if noisy_plus is None else noisy_plus,
+              ("minus", False): minus, ("minus", True): minus if noisy_minus is None else noisy_minus}
+    return {key: ripple_run(*key, extra, current, **keys) for key, extra in extras.items()}

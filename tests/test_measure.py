@@ -9,7 +9,7 @@ import pytest
 from jalstim import measure, spread
 from jalstim.waveforms import WaveformError, integral, read_table
 
-from synthetic import record, write
+from synthetic import record, ripple_group, ripple_run, rail, write
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -156,135 +156,105 @@ def test_slope_refuses_mixed_signs():
 
 # RIPPLE
 
-NOISY = {3: (2, False), 4: (1, True), 5: (2, True)}   # frame of a group: phases, from tick 0
-
-
-def rail(time, mvpp=50.0, noisy=NOISY, frames=12):
-    """Core rail with a square on alternate samples from tick 0 to the end of
-    the given phase (the record is too coarse for 20 MHz)."""
-    voltage = np.full_like(time, VDD)
-    square = np.where(np.arange(time.size) % 2 == 0, 0.5, -0.5) * mvpp * 1e-3
-    for index in range(frames):
-        span = noisy.get(index % 6)
-        if span:
-            phases, from_tick0 = span
-            start = 25e-6 + index * 1e-3 - 1e-6 + (0.0 if from_tick0 else 40e-6)
-            end = 25e-6 + index * 1e-3 + (95e-6 if phases == 1 else 155e-6)
-            inside = (time >= start) & (time < end)
-            voltage[inside] += square[inside]
-    return voltage
-
-
-def ripple_frames(balance, current):
-    """balance: {(sign, noisy): extra phase current}, per group of six."""
-    frames = []
-    for sign, on, noisy in ((1, False, False), (1, True, False), (-1, True, False),
-                            (1, False, True), (1, True, True), (-1, True, True)):
-        frame = plain(0.04 * sign, current=current)
-        if on:
-            extra = balance[(sign, noisy)]
-            if sign > 0:
-                frame.update(current1=current + extra, inject=1)
-            else:
-                frame.update(current2=current + extra, inject=2)
-        frames.append(frame)
-    return frames
-
-
-def ripple_record(first, second, mvpp=50.0, noisy=NOISY):
-    frames = ripple_frames(first, 0.2e-3) + ripple_frames(second, 1e-3)
-    return record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, mvpp, noisy)})
-
-
-def balance(plus=80e-6, minus=80e-6, noisy_plus=None, noisy_minus=None):
-    return {(1, False): plus, (-1, False): minus,
-            (1, True): plus if noisy_plus is None else noisy_plus,
-            (-1, True): minus if noisy_minus is None else noisy_minus}
-
-
 def test_ripple_without_change_is_zero():
-    assert measure.ripple_shift_pct(ripple_record(balance(), balance())) == pytest.approx(0.0, abs=0.05)
-
-
-@pytest.mark.parametrize("first,second", [(88e-6, 84e-6), (84e-6, 88e-6)])
-def test_ripple_takes_worse_current(first, second):
-    table = ripple_record(balance(noisy_plus=first), balance(noisy_plus=second))
-    assert measure.ripple_shift_pct(table) == pytest.approx(10.0, abs=0.1)
+    shifts = measure.ripple_shifts_pct(ripple_group(), "200u")
+    assert shifts == {"pos_200u": pytest.approx(0.0, abs=0.05), "neg_200u": pytest.approx(0.0, abs=0.05)}
 
 
 @pytest.mark.parametrize("plus,minus", [(72e-6, 76e-6), (76e-6, 72e-6)])
-def test_ripple_takes_worse_sign(plus, minus):
-    table = ripple_record(balance(noisy_plus=plus, noisy_minus=minus), balance())
-    shifts = measure.ripple_shifts_pct(table)
+def test_ripple_reads_each_sign(plus, minus):
+    shifts = measure.ripple_shifts_pct(ripple_group(noisy_plus=plus, noisy_minus=minus), "200u")
     assert shifts["pos_200u"] == pytest.approx((80 - plus * 1e6) / 80 * 100, abs=0.1)
     assert shifts["neg_200u"] == pytest.approx((80 - minus * 1e6) / 80 * 100, abs=0.1)
-    assert measure.ripple_shift_pct(table) == pytest.approx(10.0, abs=0.1)
 
 
 def test_ripple_negative_sign_reads_phase_two():
-    table = ripple_record(balance(minus=40e-6, noisy_minus=20e-6), balance())
-    assert measure.ripple_shifts_pct(table)["neg_200u"] == pytest.approx(50.0, abs=0.2)
+    shifts = measure.ripple_shifts_pct(ripple_group(minus=40e-6, noisy_minus=20e-6), "1m")
+    assert shifts["neg_1m"] == pytest.approx(50.0, abs=0.2)
+    assert shifts["pos_1m"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_ripple_reads_the_measured_frame_only():
+    group = ripple_group(noisy_plus=72e-6)
+    group["plus", True] = ripple_run("plus", True, 72e-6, 0.2e-3, settling_extra=80e-6)
+    group["plus", False] = ripple_run("plus", False, 80e-6, 0.2e-3, settling_extra=40e-6)
+    assert measure.ripple_shifts_pct(group, "200u")["pos_200u"] == pytest.approx(10.0, abs=0.1)
 
 
 def test_ripple_refuses_mixed_currents():
-    frames = ripple_frames(balance(), 0.2e-3)[:5] + ripple_frames(balance(), 1e-3)[5:]
-    frames += ripple_frames(balance(), 1e-3)
-    mixed = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time)})
+    group = ripple_group()
+    group["minus", True] = ripple_run("minus", True, 80e-6, 1e-3)
     with pytest.raises(WaveformError, match="different stimulation currents"):
-        measure.ripple_shift_pct(mixed)
+        measure.ripple_shifts_pct(group, "200u")
 
 
 def test_ripple_missing_stimulus_voids_the_run():
     with pytest.raises(WaveformError, match="mVpp of ripple"):
-        measure.ripple_shift_pct(ripple_record(balance(), balance(), mvpp=0.0))
+        measure.ripple_shifts_pct(ripple_group(mvpp=0.0), "200u")
 
 
 def test_ripple_short_of_phase_two_voids_the_run():
-    table = ripple_record(balance(), balance(), noisy={3: (2, False), 4: (1, True), 5: (1, True)})
+    group = ripple_group()
+    group["minus", True] = ripple_run("minus", True, 80e-6, 0.2e-3, bursts=[(1, 1, True)])
     with pytest.raises(WaveformError, match="mVpp of ripple"):
-        measure.ripple_shift_pct(table)
+        measure.ripple_shifts_pct(group, "200u")
 
 
 def test_ripple_late_in_a_balance_frame_voids_the_run():
-    table = ripple_record(balance(), balance(), noisy={3: (2, False), 4: (1, False), 5: (2, True)})
+    group = ripple_group()
+    group["plus", True] = ripple_run("plus", True, 80e-6, 0.2e-3, bursts=[(1, 1, False)])
     with pytest.raises(WaveformError, match="mVpp of ripple"):
-        measure.ripple_shift_pct(table)
+        measure.ripple_shifts_pct(group, "200u")
 
 
-def test_ripple_on_a_quiet_frame_voids_the_run():
-    table = ripple_record(balance(), balance(), noisy={1: (1, True), 3: (2, False), 4: (1, True), 5: (2, True)})
+@pytest.mark.parametrize("key,bursts", [(("plus", False), [(1, 1, True)]),
+                                        (("minus", True), [(0, 2, True), (1, 2, True)])])
+def test_ripple_on_a_quiet_frame_voids_the_run(key, bursts):
+    group = ripple_group()
+    group[key] = ripple_run(*key, 80e-6, 0.2e-3, bursts=bursts)
     with pytest.raises(WaveformError, match="quiet rail"):
-        measure.ripple_shift_pct(table)
+        measure.ripple_shifts_pct(group, "200u")
 
 
 def test_ripple_reference_must_not_inject():
-    frames = ripple_frames(balance(), 0.2e-3) + ripple_frames(balance(), 1e-3)
-    frames[3]["inject"] = 1
-    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time)})
+    group = ripple_group()
+    group["reference", True] = ripple_run("plus", False, 80e-6, 0.2e-3, bursts=[(1, 2, False)])
     with pytest.raises(WaveformError, match="bal_en low"):
-        measure.ripple_shift_pct(table)
+        measure.ripple_shifts_pct(group, "200u")
+
+
+def test_ripple_case_needs_its_sign():
+    group = ripple_group()
+    group["minus", False] = ripple_run("plus", False, 80e-6, 0.2e-3)
+    with pytest.raises(WaveformError, match="wrong sign"):
+        measure.ripple_shifts_pct(group, "200u")
 
 
 def test_ripple_needs_balance_charge():
     with pytest.raises(WaveformError, match="no balance charge"):
-        measure.ripple_shift_pct(ripple_record(balance(plus=-8e-6, noisy_plus=-8e-6), balance()))
+        measure.ripple_shifts_pct(ripple_group(plus=-8e-6, noisy_plus=-8e-6), "200u")
 
 
-def test_ripple_needs_twelve_frames():
-    frames = ripple_frames(balance(), 0.2e-3)
-    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, frames=6)})
+def test_ripple_needs_a_settling_frame():
+    group = ripple_group()
+    frame = plain(0.04, current=0.2e-3, current1=0.28e-3, inject=1)
+    group["plus", False] = record([frame], extra=lambda time: {"v(vdd_ip)": rail(time, [])})
     with pytest.raises(WaveformError, match="needed"):
-        measure.ripple_shift_pct(table)
+        measure.ripple_shifts_pct(group, "200u")
 
 
-@pytest.mark.parametrize("plus,minus", [(72e-6, 80e-6), (80e-6, 72e-6)])
-def test_ripple_one_group_known_answer(plus, minus):
-    frames = ripple_frames(balance(noisy_plus=plus, noisy_minus=minus), 1e-3)
-    table = record(frames, extra=lambda time: {"v(vdd_ip)": rail(time, frames=6)})
-    shifts = measure.ripple_shifts_pct(table, labels=("1m",))
-    assert set(shifts) == {"pos_1m", "neg_1m"}
-    assert max(shifts.values()) == pytest.approx(10.0, abs=0.1)
-    assert min(shifts.values()) == pytest.approx(0.0, abs=0.05)
+def test_ripple_needs_every_run():
+    group = ripple_group()
+    del group["reference", True]
+    with pytest.raises(WaveformError, match="no ripple run of the reference case"):
+        measure.ripple_shifts_pct(group, "200u")
+
+
+def test_ripple_needs_the_rail():
+    group = ripple_group()
+    del group["plus", True]["v(vdd_ip)"]
+    with pytest.raises(WaveformError):
+        measure.ripple_shifts_pct(group, "200u")
 
 
 # DROOP
