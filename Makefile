@@ -129,7 +129,8 @@ plots: rtl layout merged $(MISMATCH_VALUES)
 
 # RIPPLE AT BOTH CURRENTS
 # Outside CI: the ripple bench's 200 uA and 1 mA groups at the corners of its
-# row, into build/ripple_currents/CORNER.log.
+# row, into build/ripple_currents/CORNER.log. Each corner starts its twelve
+# single-thread runs at once.
 RIPPLE_CORNERS := tt ss_cold
 ripple-currents: rtl layout merged
 	mkdir -p build/ripple_currents
