@@ -840,6 +840,99 @@ Sequencer and benches
   removal check from the reset synchroniser's second flop to the ph1 flop
   (0.299 ns at the slow corner), as report_checks on the routed block
   showed. Both corners are timed on the flow's one nominal RC extraction.
+- **Ripple bench too long for one run.** The ripple deck simulated its six
+  frames in one run, three of them under the 20 MHz ripple, and was the
+  longest single run in CI, too long for the slowest machine that runs CI.
+  benches/ripple.sp now holds two frames of one case, with bal_en and the
+  preset difference held for the whole run. The first frame settles the
+  copier without ripple, and the second is measured. When the case asks for
+  ripple, the burst covers the same ticks as before, from 1 us ahead of
+  tick 0 to 6 us after the injecting phase, or from 1 us ahead of phase 1 to
+  6 us after phase 2 in the bal_en low frame. jalstim/ripple.py runs the
+  three cases (bal_en low at +40 mV, bal_en high at +40 and -40 mV), each
+  with and without ripple, as six single-thread runs side by side. A run
+  with ripple is the same simulation as its quiet twin up to the burst, so
+  both measured frames have the same history. The history does matter at
+  this resolution. At 5 us steps a quiet +40 mV frame after a bal_en low
+  frame carried 0.027% more balance charge than one after its own case, and
+  a -40 mV frame after a +40 mV frame 0.011% less. The measurement still
+  voids a run whose frames have the wrong sign, injection or rail, and a
+  group whose measured frames differ in stimulation charge.
+- **Ripple shift set by the step size.** Since 6d6734d let the decks step up
+  to 5 us, the balance charge of a quiet frame came out about 0.1% above its
+  value at short steps, while the 20 MHz edges hold a run with ripple to
+  steps of a few ns. The single deck of e8d53b9 then read 0.1306 and 0.1541%
+  at tt (+40 and -40 mV, 200 uA), and the split deck of 94865a7 0.1144 and
+  0.1452%, both mostly the step size. In the study below we changed only the
+  quiet runs' largest step and kept the runs with ripple of 94865a7, whose
+  measured frames gave the same charges at 5 us, 1 us and 100 ns steps
+  within 5 fC. A burst of 0 mVpp over the same window (the same sources and
+  breakpoints) moved the balance charge by 0.013% at +40 mV and 0.015% at
+  -40 mV from the 20 ns value, and the 50 mVpp burst moved it by 0.005% and
+  0.003% from that. The bench therefore resolves about 0.015%, and the
+  ripple's own effect lies below that. The deck now steps at most 1 us,
+  which leaves the figure within 0.015 points of the 20 ns value for about
+  900 more time points in each quiet run. The 5 us row comes from ``signoff
+  sim signoff/jalstim.toml ripple --corner tt`` with the deck of 94865a7.
+  The other rows and the single deck of e8d53b9 ran through jalstim/runs.py
+  at tt, on the header and netlist of that run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Largest step of the quiet runs
+       - Shift at +40 mV (%)
+       - Shift at -40 mV (%)
+     * - 5 us
+       - 0.1144
+       - 0.1452
+     * - 1 us
+       - 0.0301
+       - 0.0320
+     * - 100 ns
+       - 0.0138
+       - 0.0102
+     * - 50 ns
+       - 0.0177
+       - 0.0166
+     * - 20 ns
+       - 0.0183
+       - 0.0173
+     * - 0 mVpp burst as the quiet run
+       - 0.0054
+       - 0.0026
+
+- **Ripple runs on d6e3d17.** ``signoff sim signoff/jalstim.toml ripple
+  --corner tt`` and ``--corner ss_cold`` on d6e3d17 gave the figures below
+  for 200 uA, against 0.0244 and 0.0470% at tt and 0.0283 and 0.0629% at
+  ss_cold on 21c4a9e, within the bench's resolution. Each run's time is
+  taken from its folder, from the deck's creation to the log's last write,
+  with other jobs sharing the machine. The single deck of e8d53b9 took 503 s
+  and 193109 time points at tt beside four other runs, against 180 s and
+  81670 points for the longest run here. The runs of one corner took 8 to
+  9 CPU minutes in all. The 1 mA group was not run.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner
+       - Shift at +40 mV (%)
+       - Shift at -40 mV (%)
+       - Quiet runs (s)
+       - Runs with ripple, reference, +40 and -40 mV (s)
+       - Bench wall time
+     * - tt
+       - 0.0302
+       - 0.0320
+       - 9 to 11
+       - 143, 125, 180
+       - 3 min 6 s
+     * - ss_cold
+       - 0.0354
+       - 0.0570
+       - 13 to 15
+       - 154, 132, 197
+       - 3 min 24 s
 
 Model
 -----
