@@ -22,7 +22,7 @@ vdv dv_node 0 pwl(0 0.025 224.9u 0.025 225u 0.05 1224.9u 0.05 1225u -0.025 2224.
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
-tran 100n 7.23m 0 5u
+tran 100n 7.23m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata gm.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)

@@ -26,7 +26,7 @@ rguard_frames guard_frames 0 1k
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdda_n) i(vsup_a) v(vdd_ip) i(vmeas_core) v(vddh_ip) i(vsup_h)
-tran 100n 2.2m 0 5u
+tran 100n 2.2m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata power.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdda_n) i(vsup_a) v(vdd_ip) i(vmeas_core) v(vddh_ip) i(vsup_h)

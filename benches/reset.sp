@@ -19,7 +19,7 @@ vdv dv_node 0 0
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(rstn)
-tran 100n 4.22m 0 5u
+tran 100n 4.22m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata reset.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(rstn)

@@ -29,7 +29,7 @@ rguard_all guard_all 0 1k
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip) v(xdut.off) v(vdd_ok)
-tran 100n 7.92m 0 5u
+tran 100n 7.92m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata sag.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip) v(xdut.off) v(vdd_ok)

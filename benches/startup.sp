@@ -37,7 +37,7 @@ rguard_frames guard_frames 0 1k
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
-tran 100n 2.27m 0 5u
+tran 100n 2.27m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)

@@ -14,7 +14,7 @@ vdv dv_node 0 0
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
-tran 100n 0.23m 0 5u
+tran 100n 0.23m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata stim.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)

@@ -15,7 +15,7 @@ vdv dv_node 0 {offset}
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
-tran 100n 5.23m 0 5u
+tran 100n 5.23m 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata train.dat v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a)
