@@ -22,6 +22,10 @@ vinj  inj_a  0 0
 * KLU takes a fifth off every trial
 .option klu
 
+* The direct Newton attempt at a trial's operating point never converged, and the gmin stepping
+* after it found the point, so the attempt is skipped.
+.option noopiter
+
 .control
 save v(up) v(dn) v(vdd_ip)
 echo "trial difference v(up) v(dn) v(vdd_ip)" > deadzone.dat
@@ -44,7 +48,7 @@ while sign > -2
       let middle = 0.5*(low + high)
       let difference = sign*middle
       alter vdv dc = $&difference
-      tran 500n 31u 0 500n
+      tran 500n 31u 0 2u
       meas tran up_read find v(up) at=31u
       meas tran dn_read find v(dn) at=31u
       meas tran vdd_read find v(vdd_ip) at=31u

@@ -43,6 +43,28 @@ rsmpb smpb_s smpb 1k
 rinj inj_s inj 1k
 rinjb injb_s injb 1k
 
+* STEP PACING
+* ngspice has one maximum step for the whole run. The run lets the step grow to 5 us, and these
+* sources, which drive nothing, put a corner every 200 ns where the held current forms or starts
+* to flow: ticks 0 to 2 of the power-up frame, tick 1 of every later frame and the first 3.2 us of
+* each injecting phase. The last value of each pulse is its count. A 1 us step limit without them
+* moved the copy ratios by 0.2%.
+vpace0 pace0 0 pulse(0 1 1u 200n 200n 200n 800n 38)
+vpace1 pace1 pace0 pulse(0 1 211u 200n 200n 200n 800n 13)
+vpace2 pace2 pace1 pulse(0 1 411u 200n 200n 200n 800n 13)
+vpace3 pace3 pace2 pulse(0 1 611u 200n 200n 200n 800n 13)
+vpace4 pace4 pace3 pulse(0 1 811u 200n 200n 200n 800n 13)
+vpace5 pace5 pace4 pulse(0 1 1011u 200n 200n 200n 800n 13)
+vpace6 pace6 pace5 pulse(0 1 1211u 200n 200n 200n 800n 13)
+vpace7 pace7 pace6 pulse(0 1 101u 200n 200n 200n 800n 4)
+vpace8 pace8 pace7 pulse(0 1 301u 200n 200n 200n 800n 4)
+vpace9 pace9 pace8 pulse(0 1 501u 200n 200n 200n 800n 4)
+vpace10 pace10 pace9 pulse(0 1 641u 200n 200n 200n 800n 4)
+vpace11 pace11 pace10 pulse(0 1 841u 200n 200n 200n 800n 4)
+vpace12 pace12 pace11 pulse(0 1 1101u 200n 200n 200n 800n 4)
+vpace13 pace13 pace12 pulse(0 1 1301u 200n 200n 200n 800n 4)
+rpace pace13 0 1meg
+
 * ELECTRODE PAIR
 vvcm vcm_s 0 {vcm}
 rcm vcm_s elcom 1k
@@ -83,7 +105,7 @@ cwiabs iabs 0 30f
 
 .control
 save i(vbal) i(vprobe_iabs) v(dn) v(up)
-tran 20n 1.36m 0 200n
+tran 20n 1.36m 0 5u
 
 * BALANCE CHARGE OF EACH FRAME'S INJECTING PHASE
 meas tran q_first integ i(vbal) from=101u to=152u
