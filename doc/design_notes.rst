@@ -840,6 +840,158 @@ Sequencer and benches
   removal check from the reset synchroniser's second flop to the ph1 flop
   (0.299 ns at the slow corner), as report_checks on the routed block
   showed. Both corners are timed on the flow's one nominal RC extraction.
+- **Balance-engine benches under CI's budget.** We timed the engine,
+  table and dead-zone decks at tt on e8d53b9, where the drawn blocks are the
+  merged extractions, two runs side by side. The engine deck took 5.6 s of
+  CPU, the table deck 46 s at 200 uA, and the dead-zone deck 9.8 s a sample
+  (12 trials). About 55 time points go to every control edge that passes
+  through a kit buffer and a level shifter, and each dead-zone trial spends
+  about 250 Newton iterations on its operating point. Neither was changed.
+  Every figure below was checked against copies of the old run decks with
+  the maximum step at 100 ns (and 50 ns for the engine), which show how far
+  the figures move with the step alone.
+
+  A larger maximum step by itself does not keep the engine figures. At 1 us
+  small_balance_ua rose by 0.2%, the copy ratios by 0.2 to 0.24% and gm by
+  0.07%, because the hold capacitor is still charging when SMP falls and the
+  error control lets that trajectory drift at large steps. The engine deck
+  now lets the step grow to 5 us and puts a breakpoint every 200 ns where the
+  held current forms or starts to flow (ticks 0 to 2 of the power-up frame,
+  tick 1 of the later frames and the first 3.2 us of each injecting phase),
+  with pulse sources that drive nothing. The table deck cannot use the same
+  trick, because its idle ticks are short against its edges and
+  breakpoints every 200 ns cost about five time points per 200 ns. Its
+  droop at +-150 mV and 200 uA falls linearly with the step (0.0036,
+  0.0025, 0.0012, -0.0002 and -0.0017% at 100 to 500 ns), so its step
+  stops at 300 ns. In the dead-zone deck the direct Newton attempt failed
+  in all 48 trials of the nominal run and of three samples, and gmin
+  stepping found every operating point, so ``.option noopiter`` skips the
+  attempt, and the step may grow to 2 us once the comparator has decided.
+  Gear integration, a larger gminfactor and trials started with ``uic``
+  instead of an operating point were tried. They were slower, and the
+  ``uic`` trial did not finish in 15 minutes.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Deck at tt
+       - CPU before
+       - CPU after
+       - Newton iterations
+     * - engine
+       - 5.6 s
+       - 3.8 s
+       - 22528 to 15254
+     * - balance table, 200 uA
+       - 46.1 s
+       - 40.4 s
+       - 122448 to 106148
+     * - balance table, 1 mA
+       - 38.9 s
+       - 33.7 s
+       - 121504 to 104933
+     * - dead zone, one sample
+       - 9.8 s
+       - 8.8 s
+       - 17149 to 14835
+
+  ``signoff sim signoff/jalstim.toml engine --corner tt --samples 0`` gave
+  the figures below on e8d53b9 (200 ns) and on baa1f48 (paced). The 100 and
+  50 ns columns are the old deck with only its step changed.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Engine figure
+       - 200 ns
+       - Paced
+       - 100 ns
+       - 50 ns
+     * - gm_pos_ua_per_mv
+       - 1.95410
+       - 1.95415
+       - 1.95410
+       - 1.95416
+     * - gm_neg_ua_per_mv
+       - 1.95419
+       - 1.95436
+       - 1.95436
+       - 1.95420
+     * - first_frame_error_pct
+       - 0.0573
+       - 0.0552
+       - 0.0570
+       - 0.0555
+     * - second_frame_error_pct
+       - 0.0012
+       - 0.0001
+       - 0.0002
+       - 0.0087
+     * - small_balance_ua
+       - 32.7323
+       - 32.7291
+       - 32.7304
+       - 32.7339
+     * - small_iabs_ua
+       - 0.664705
+       - 0.664701
+       - 0.664701
+       - 0.664724
+     * - copier_slope_pos / neg
+       - 50.9483 / 50.9418
+       - 50.9500 / 50.9451
+       - 50.9488 / 50.9444
+       - 50.9495 / 50.9394
+     * - copy_ratio_small
+       - 49.2434
+       - 49.2389
+       - 49.2407
+       - 49.2444
+     * - copy_ratio_p25 / n25
+       - 49.5702 / 49.5504
+       - 49.5699 / 49.5448
+       - 49.5676 / 49.5463
+       - 49.5662 / 49.5520
+
+  small_dn_v is 1.8 V in every run. At ss_cold the paced deck gave 1.97153
+  and 1.97167 uA/mV and a first-frame error of 0.087% (old deck 1.97143,
+  1.97146 and 0.077%, 100 ns 1.97151, 1.97154 and 0.081%), and at ff_hot
+  1.85339, 1.85372 and 0.052% (old 1.85295, 1.85368 and 0.051%, 100 ns
+  1.85321, 1.85357 and 0.056%). On baa1f48 ``signoff sim
+  signoff/jalstim.toml engine --corner tt -j 3`` (gm_mismatch, 30 samples)
+  gave 1.802 to 2.060 uA/mV, 2.7% rms positive and 2.6% rms negative, about
+  4 s a run. Against a 200 ns run of samples 1 to 12 of the same seed, gm
+  moved by at most 0.011 uA/mV (sample 11, negative slope). That sample is
+  the bench's own limit and not the pacing. Its old deck gave 1.9438,
+  1.9607 and 1.9657 uA/mV at 200, 100 and 50 ns, because IABS at -25 mV
+  moves by 0.6% with the step, and the paced deck gave 1.9544. In the same
+  way the first frame of sample 10 read 0.63, 0.11 and 0.012% at 200, 100
+  and 50 ns, and 0.047% paced. Both rows keep a wide margin, but the gm of
+  a single sample is only known to about 1%.
+
+  The dead-zone thresholds did not move. ``signoff sim signoff/jalstim.toml
+  deadzone --corner tt --samples 3 -j 3`` on e8d53b9 and on baa1f48 decided
+  every trial the same way and gave 13.6875 and 13.4375, 13.5625 and
+  14.8125, and 12.1875 and 14.9375 mV, and the nominal run 13.9375 and
+  14.0625 mV both times. A finer bisection (13.5 to 14.5 mV in eight steps,
+  0.0039 mV) put the nominal upper threshold at 13.9980 mV with the old deck
+  and at 100 ns, and at 13.9941 mV with the new one, and the lower one at
+  14.0293 mV in all three. ``signoff sim signoff/jalstim.toml deadzone
+  --corner tt -j 3`` on baa1f48 gave 12.19 to 16.44 mV upper (mean 14.11,
+  0.95 mV rms) and 12.31 to 15.06 mV lower (mean 13.83, 0.75 mV rms), 12
+  trials and 6 to 10 s each sample.
+
+  The table deck was run alone at both currents through a scratch
+  configuration that read each record with ``balance_table``. Against the
+  200 ns deck the 300 ns deck moved no charge by more than 0.0007 nC
+  (12.6617 to 12.6610 nC at -150 mV and 200 uA), no difference by more than
+  2 uV and no droop by more than 0.0013 points, and the 100 ns deck moved
+  them by up to 0.0025 nC and 0.0045 points. The model bench, run with three
+  workers in place of four on e8d53b9 and on baa1f48, gave a
+  residual_error_nc of 0.01458 and 0.01506 nC, droop of 0.16699 and 0.16695%
+  at 200 uA and 0.17078 and 0.17077% at 1 mA, and the same thresholds. The
+  two table runs are still its longest. Neither the whole CI nor ``signoff
+  run`` was run.
 
 Model
 -----
