@@ -840,6 +840,61 @@ Sequencer and benches
   removal check from the reset synchroniser's second flop to the ph1 flop
   (0.299 ns at the slow corner), as report_checks on the routed block
   showed. Both corners are timed on the flow's one nominal RC extraction.
+- **Runs stopped by the wall clock.** On a machine about three times slower
+  than ours, a clean clone of b6fdd71 ended SIGNOFF FAIL on jalstim, because
+  jalstim/ripple.py stopped ngspice after 28 minutes while the run needed
+  about 42, and make test then never ran the last configuration. No runner
+  of ours (ripple, model, logic, flow) stops a run on a clock any more, and
+  signoff's ``minutes`` of each bench is the only time-out. make test runs
+  every configuration and fails at the end if one failed.
+- **pip refused by an externally managed Python.** .ci/run's pip step
+  stopped with "externally-managed-environment" where the machine's Debian
+  Python 3.13 came first on PATH. The Makefile now makes build/venv from
+  requirements.txt and puts it first on PATH for every target, signoff's post
+  commands included. ``make unit`` in a fresh tree with only /usr/bin and /bin
+  on PATH and an empty HOME made the environment on Python 3.13.5 and passed.
+- **Twice the devices in the drawn blocks.** Magic extracts every finger as a
+  transistor, so the extracted subtractor held 143 transistors against its
+  schematic's 51 and the hold 156 against 88, 20 and 11 of them dummies with
+  all four terminals on one net. jalstim/fingers.py now drops those dummies
+  and writes each schematic instance's fingers back as one instance, and
+  ``make merged`` gives build/merged/CELL.spice, which signoff/jalstim.toml
+  names as each drawn block's extracted netlist. The first version wrote an
+  instance with the schematic's nf and total width, and the balance charge
+  at ff_hot fell by 2.5% at 100 mV (after frame 0 of the 200 uA train from
+  +100 mV the electrode sat at 14.57 mV instead of 12.38 mV), because the
+  kit's corner threshold shift follows each instance's width, as for the
+  sink's mirror above. The instance is now one finger of the drawn width with
+  ngspice's m set to the finger count, which gives the same currents and
+  charges. The same train then read 1.2437 nC against 1.24366 nC and the tt
+  train at 1 mA 0.92886 against 0.928854 nC, and the run took 31 s instead
+  of 48.6 s (``signoff sim signoff/jalstim.toml train --corner tt --at
+  istim=1e-3 --at offset=0.1``, alone on the machine, on b6fdd71 and on a
+  copy with the merged netlists). The kit's mult takes the same count, so
+  the mismatch draw is divided by the square root of the count, as for that
+  many independent fingers. The draws themselves are new, so the mismatch
+  samples of the dead-zone and engine rows differ from those of b6fdd71.
+  Each block's own configuration still simulates Magic's netlist.
+- **Guard corners where no output switches.** The edge guard covered every
+  edge of ticks 99 to 17, and each corner costs about ten short steps. It now
+  sits ahead of the ten edges where an output switches. We also let the
+  step grow to 5 us, which saved 18% more iterations but moved the
+  figures: the tt train at 200 uA from +100 mV read 0.9137 nC against
+  0.9219 nC with 1 us steps and 0.9241 nC with 100 ns steps, the ripple shift
+  rose by about 0.1 points (see below) and the droop and startup figures
+  moved. The steps are 1 us again. With the thinner guard alone the four tt
+  trains read 0.92158, 0.90998, 0.92861 and 0.89471 nC against 0.921927,
+  0.910466, 0.928854 and 0.894967 nC on b6fdd71, gm at tt and 1.75 V and at
+  ff_hot and 0.5 V moved by at most 0.0003 uA/mV, and stim at ss_cold and
+  ff_hot gave the same four digits. Three decks keep a guard corner ahead of
+  every edge of ticks 99 to 17, because their figures are read from the
+  currents at the edges. The droop is read from single microseconds of probe
+  current, and with the thinner guard it read 0.87% against 0.90% at tt
+  (1.03% with 100 ns steps, so the figure carries about 0.13 points of step
+  error either way, against a 5% limit). The startup deck's charge outside
+  the phases read 0.070 nC at ff_hot against 0.040 nC, which a 100 ns run
+  also gives, and the power 10.196 against 10.237 uW. With their own guard
+  they read 0.0401 nC and 10.237 uW again.
 - **Ripple bench too long for one run.** The ripple deck simulated its six
   frames in one run, three of them under the 20 MHz ripple, and was the
   longest single run in CI, too long for the slowest machine that runs CI.
@@ -933,6 +988,7 @@ Sequencer and benches
        - 13 to 15
        - 154, 132, 197
        - 3 min 24 s
+
 - **Balance-engine benches under CI's budget.** We timed the engine,
   table and dead-zone decks at tt on e8d53b9, where the drawn blocks are the
   merged extractions, two runs side by side. The engine deck took 5.6 s of
