@@ -893,8 +893,8 @@ Sequencer and benches
   (1.03% with 100 ns steps, so the figure carries about 0.13 points of step
   error either way, against a 5% limit). The startup deck's charge outside
   the phases read 0.070 nC at ff_hot against 0.040 nC, which a 100 ns run
-  also gives, and the power 10.196 against 10.237 uW. With their own guard
-  they read 0.0401 nC and 10.237 uW again.
+  also gives, and with 5 us steps the power read 10.196 against 10.237 uW.
+  With their own guard they read 0.0401 nC and 10.237 uW again.
 - **Ripple bench too long for one run.** The ripple deck simulated its six
   frames in one run, three of them under the 20 MHz ripple, and was the
   longest single run in CI, too long for the slowest machine that runs CI.
