@@ -43,25 +43,72 @@ results at every corner with their margins, the model's agreement, the
 mismatch distributions, power, the drawn blocks and their plots, and what
 changed from the published design and why.
 
-In the whole CI run of commit 81297bd (a clean clone with an empty HOME, 22
-minutes 36 seconds of wall time on 8 cores and 147 CPU minutes) every row of
-the specification was met at every corner that it names, on the whole
-circuit with the subtractor, comparator and hold extracted from their
-layouts. A second whole CI run, of 56dd24e, which only merges helper code,
-gave the same values.csv line for line in 25 minutes 45 seconds and 166 CPU
-minutes, so the run time depends on the machine's load and is close to the
-30-minute aim. The worst figures were a residual of 1.37 nC (ff_hot, 8 nC limit),
-a balance transconductance of 1.77 to 1.98 uA/mV, dead-zone thresholds of
-12.1 to 15.9 mV over 30 mismatch samples, a ripple shift of 0.093%, a droop of
-1.95%, 10.0 uW of balance-path power and a model within 0.022 nC of the
-transistors. The sequencer's testbench and reset test found nothing, and the
-stock OpenROAD flow routed it with no violation and positive slack at both
-corners. All four planted faults were caught. Each configuration in signoff/
-ended in SIGNOFF PASS.
+In the whole CI run of commit b2d283d (a clean clone, with an empty HOME and
+the machine's Debian Python first on PATH, 7 minutes 25 seconds of wall time
+on 8 cores and 43.6 CPU minutes) every row of the specification was met at
+every corner that it names, on the whole circuit with the subtractor,
+comparator and hold extracted from their layouts. The worst figures were a
+residual of 1.30 nC (ff_hot, 8 nC limit), a balance transconductance of 1.79
+to 1.96 uA/mV, dead-zone thresholds of 12.2 to 16.4 mV over 30 mismatch
+samples, a ripple shift of 0.057%, a droop of 1.93%, 10.2 uW of balance-path
+power and a model within 0.013 nC of the transistors. The sequencer's
+testbench and reset test found nothing, and the stock OpenROAD flow routed
+it with no violation and positive slack at both corners. The subtractor,
+comparator and hold configurations ended in SIGNOFF PASS. jalstim ended in
+SIGNOFF OPEN, because one planted fault, hold_cap_halved, is no longer
+caught by any row. It is listed in signoff/pending with its reason, and the
+design was not made weaker to catch it. The datasheet's figures come from
+the CI run of 81297bd, which it names.
 
-Items still open, with their reasons, are listed in signoff/pending: the
-hold's own 3% budget at one corner crossing (the whole circuit holds its 5%
-row there) and two hazards in the sequencer's RTL that no bench exercises.
+## CI time
+
+A whole-circuit frame (1 ms) costs about 4.5 s of CPU at tt, alone on this
+machine: the six-cycle train at 1 mA from +100 mV took 24.9 s for 5.23 ms,
+2.1 s of it reading the netlist (``signoff sim signoff/jalstim.toml train
+--corner tt --at istim=1e-3 --at offset=0.1`` on b2d283d, run again with
+ngspice's rusage). A frame takes about 2,300 time points and 8,200 Newton
+iterations over 2,259 circuit equations, and evaluating about 400
+transistors takes 0.37 ms of each iteration. The ten clock edges where an
+output switches take 57% of the points (each passes through a kit buffer, a
+level shifter and the bridge or engine it drives, with breakpoints 20 ns
+ahead of it and a run of short steps after), the 81 idle ticks 34% at the
+1 us step limit, and the other ticks from 99 to 17 the rest. On b6fdd71 a
+frame cost about 9.7 s, with 557 transistors (Magic extracts every finger of the
+drawn blocks) and a guard corner ahead of every edge of ticks 99 to 17.
+Every extracted capacitor (605 in the drawn blocks) stays in the netlist.
+
+The table gives each bench's ngspice runs in two whole runs on this
+machine, with 8 cores: ``signoff run signoff/jalstim.toml`` on b6fdd71
+(16 minutes 1 second and 108 CPU minutes for that configuration alone) and
+the CI run of b2d283d. A run's time is taken from its folder under
+build/signoff, from the deck's creation to the last write of its log, so it
+includes the slowdown from the other runs beside it, and the sums exceed
+the CPU time.
+
+| Bench | Runs | Sum of run times (min) | Longest run (s) | Runs on b6fdd71 | Sum on b6fdd71 (min) | Longest on b6fdd71 (s) |
+|---|---|---|---|---|---|---|
+| ripple | 12 | 18.5 | 192 | 2 | 28.8 | 873 |
+| gm | 9 | 9.3 | 70 | 9 | 15.0 | 113 |
+| train | 12 | 6.7 | 40 | 12 | 14.2 | 90 |
+| model | 9 | 3.5 | 39 | 9 | 13.6 | 135 |
+| deadzone | 30 | 3.5 | 9 | 30 | 14.1 | 35 |
+| sag | 3 | 2.6 | 54 | 3 | 7.6 | 165 |
+| droop | 4 | 2.3 | 41 | 4 | 8.5 | 166 |
+| engine | 33 | 1.8 | 4 | 33 | 6.8 | 16 |
+| reset | 3 | 1.0 | 21 | 3 | 3.2 | 71 |
+| startup | 3 | 0.8 | 15 | 3 | 1.7 | 39 |
+| stim | 6 | 0.5 | 5 | 6 | 1.7 | 22 |
+| power | 1 | 0.3 | 16 | 1 | 0.9 | 56 |
+| faults (three benches, 10 runs) | 10 | 1.9 | 28 | 10 | 3.6 | 53 |
+| block benches of the subtractor, comparator and hold | 10 | 3.1 | 22 | | | |
+| flow (OpenROAD, 2 threads) | 1 | 1.2 | 73 | | | |
+
+The ripple bench is six single-frame runs at each of its two corners, and
+its run at -40 mV, which carries the 20 MHz ripple from tick 0 to the end of
+phase 2 (3,140 periods at about 25 time points each), is the longest single
+run in CI. On a machine three times slower than this one it would take
+about 10 minutes. The changes that brought the time down, and what each
+did to the figures, are in doc/design_notes.rst (Sequencer and benches).
 
 ## Using it
 
