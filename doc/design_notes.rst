@@ -895,6 +895,18 @@ Sequencer and benches
   the phases read 0.070 nC at ff_hot against 0.040 nC, which a 100 ns run
   also gives, and with 5 us steps the power read 10.196 against 10.237 uW.
   With their own guard they read 0.0401 nC and 10.237 uW again.
+- **CI within its budget.** The whole CI run of b2d283d, from a clean clone
+  with an empty HOME and the Debian Python first on PATH, took 7 minutes 25
+  seconds on 8 cores and 43.6 CPU minutes, against 16 minutes and 108 CPU
+  minutes for the jalstim configuration alone on b6fdd71 on the same
+  machine. Against the values.csv of that b6fdd71 run, every figure at the
+  corners stayed within 0.1% except these: the ripple shift (0.0320 and
+  0.0570% against 0.0470 and 0.0629%, see the entries on the ripple below),
+  first_frame_error_pct (0.055, 0.087 and 0.052% against 0.063, 0.076 and
+  0.055%, the engine deck's new steps) and the mismatch rows, whose samples
+  are new draws (dead zone 12.19 to 16.44 mV upper and 12.31 to 15.06 mV
+  lower against 11.81 to 16.56 and 11.19 to 15.69 mV, gm_mismatch 1.80 to
+  2.06 against 1.86 to 2.06 uA/mV). The README gives each bench's runs.
 - **Ripple bench too long for one run.** The ripple deck simulated its six
   frames in one run, three of them under the 20 MHz ripple, and was the
   longest single run in CI, too long for the slowest machine that runs CI.
