@@ -900,7 +900,8 @@ Sequencer and benches
   seconds on 8 cores and 43.6 CPU minutes, against 16 minutes and 108 CPU
   minutes for the jalstim configuration alone on b6fdd71 on the same
   machine. Against the values.csv of that b6fdd71 run, every figure at the
-  corners stayed within 0.1% except these: the ripple shift (0.0320 and
+  corners stayed within 0.1%, or within 0.0002 nC for the charges of a few
+  pC (sag_charge, reset_residual, model_agreement), except these: the ripple shift (0.0320 and
   0.0570% against 0.0470 and 0.0629%, see the entries on the ripple below),
   first_frame_error_pct (0.055, 0.087 and 0.052% against 0.063, 0.076 and
   0.055%, the engine deck's new steps) and the mismatch rows, whose samples
