@@ -21,9 +21,8 @@ vdv dv_node 0 {difference}
 .include benches/fixture.spice
 .include benches/sequencer.spice
 
-* Steps of at most 1 us, not the 5 us of the other decks. The 20 MHz edges keep
-* a run with ripple at steps of a few ns, and with 5 us steps the balance charge
-* of a quiet frame came out 0.1% higher, more than the ripple moves it.
+* The quiet run must step at most 1 us. With 5 us steps the balance charge of a
+* quiet frame came out 0.1% higher, more than the ripple moves it.
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) v(vdd_ip)
 tran 100n 1200u 0 1u
