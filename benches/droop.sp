@@ -22,18 +22,10 @@ vdv dv_node 0 pwl(0 -0.018 1224.9u -0.018 1225u -0.02 3224.9u -0.02 3225u -0.1)
 .include benches/sequencer.spice
 
 * The droop is read from single microseconds of the probe currents, and these
-* move with the time step by more than a tenth of a point (1.03% with 100 ns
-* steps at tt against 0.90% with 1 us steps). The deck keeps its 1 us steps
-* and a guard corner ahead of every edge of ticks 99 to 17, so that its
-* figures stay those of the steps it was judged with.
-vguard_phases guard_phases 0 pwl(0 1 0.98u 0 1u 1 5.98u 0 6u 1 10.98u 0 11u 1 15.98u 0 16u 1 20.98u 0 21u 1
-+ 25.98u 0 26u 1 30.98u 0 31u 1 35.98u 0 36u 1 40.98u 0 41u 1 45.98u 0 46u 1 50.98u 0 51u 1
-+ 55.98u 0 56u 1 60.98u 0 61u 1 65.98u 0 66u 1 70.98u 0 71u 1 75.98u 0 76u 1 80.98u 0 81u 1
-+ 85.98u 0 86u 1 90.98u 0 91u 1 95.98u 0 96u 1 100.98u 0 101u 1 105.98u 0 106u 1 110.98u 0
-+ 111u 1 115.98u 0 116u 1 120.98u 0 121u 1 125.98u 0 126u 1 130.98u 0 131u 1 135.98u 0 136u 1
-+ 140.98u 0 141u 1 145.98u 0 146u 1 150.98u 0 151u 1 155.98u 0 156u 1 160.98u 0 161u 1
-+ 165.98u 0 166u 1 170.98u 0 171u 1 175.98u 0 176u 1 180.98u 0 181u 1 1000u 1) td={tframe-11u} r=0
-rguard_phases guard_phases 0 1k
+* move with the guard and the time step by about a tenth of a point (0.87%
+* with the shared guard alone and 0.90% with a guard at every edge at tt,
+* 1.03% with 100 ns steps), so the deck guards every edge of ticks 99 to 17.
+.include benches/frame_guard.spice
 
 .control
 save v(el) v(elcom) v(ncap) i(vel) v(ph1_a) v(ph2_a) v(smp_a) v(inj_a) i(v.xdut.vprobe_iabs) i(v.xdut.vprobe_bal)
