@@ -908,6 +908,9 @@ Sequencer and benches
   are new draws (dead zone 12.19 to 16.44 mV upper and 12.31 to 15.06 mV
   lower against 11.81 to 16.56 and 11.19 to 15.69 mV, gm_mismatch 1.80 to
   2.06 against 1.86 to 2.06 uA/mV). The README gives each bench's runs.
+  A second CI run, of ea9da91 with the pyenv Python 3.11 first on PATH, gave
+  the same values.csv line for line in 12 minutes 16 seconds and 72.9 CPU
+  minutes, on the same machine while it ran slower.
 - **Ripple bench too long for one run.** The ripple deck simulated its six
   frames in one run, three of them under the 20 MHz ripple, and was the
   longest single run in CI, too long for the slowest machine that runs CI.

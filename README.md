@@ -57,8 +57,13 @@ it with no violation and positive slack at both corners. The subtractor,
 comparator and hold configurations ended in SIGNOFF PASS. jalstim ended in
 SIGNOFF OPEN, because one planted fault, hold_cap_halved, is no longer
 caught by any row. It is listed in signoff/pending with its reason, and the
-design was not made weaker to catch it. The datasheet's figures come from
-the CI run of 81297bd, which it names.
+design was not made weaker to catch it. A second whole CI run, of ea9da91,
+which only moves the decks' shared guard into one include, ran with the
+pyenv Python 3.11 first on PATH and gave the same values.csv line for line
+in 12 minutes 16 seconds and 72.9 CPU minutes. The machine was slower then
+(the stim deck alone took 11.4 s against about 9 s earlier in the day), so
+the CI time depends on the machine as much as on the code. The datasheet's
+figures come from the CI run of 81297bd, which it names.
 
 ## CI time
 
@@ -106,8 +111,9 @@ the CPU time.
 The ripple bench is six single-frame runs at each of its two corners, and
 its run at -40 mV, which carries the 20 MHz ripple from tick 0 to the end of
 phase 2 (3,140 periods at about 25 time points each), is the longest single
-run in CI. On a machine three times slower than this one it would take
-about 10 minutes. The changes that brought the time down, and what each
+run in CI: 192 s in the run of b2d283d and 376 s in the slower run of
+ea9da91. On a machine three times slower than the first it would take about
+10 minutes. The changes that brought the time down, and what each
 did to the figures, are in doc/design_notes.rst (Sequencer and benches).
 
 ## Using it
