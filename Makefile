@@ -11,7 +11,7 @@ VENV_STAMP := $(VENV)/installed
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 PYTHON := $(abspath $(VENV))/bin/python3
 
-.PHONY: all venv rtl layout merged plots sim blocks mismatch long-train ripple-currents crossings unit signoff test clean
+.PHONY: all venv rtl layout merged plots sim blocks mismatch monitor-mismatch long-train ripple-currents crossings unit signoff test clean
 
 all: rtl
 
@@ -89,6 +89,24 @@ mismatch: rtl layout merged
 	$(PYTHON) -m jalstim.spread $(MISMATCH_SAMPLES) \
 		$(foreach seed,$(MISMATCH_SEEDS),build/mismatch/seed$(seed)/spec/values.csv) > build/mismatch/deadzone.txt
 	cat build/mismatch/deadzone.txt
+
+# SUPPLY MONITOR MISMATCH
+# Outside CI: the trip and warning levels of 240 mismatch samples at each
+# corner and at ff, 70 C with both supplies low, into
+# build/monitor_mismatch/levels.txt. A sample that lacks a level fails the target.
+MONITOR_CORNERS := tt ss_cold ff_hot ff_hot_low_supply
+MONITOR_SAMPLES := 240
+MONITOR_JOBS ?= 2
+monitor-mismatch: $(VENV_STAMP)
+	mkdir -p build/monitor_mismatch
+	@status=0; for corner in $(MONITOR_CORNERS); do \
+		echo "== monitor_levels, $(MONITOR_SAMPLES) samples, $$corner"; \
+		$(SIGNOFF) sim benches/blocks/blocks.toml monitor_levels --corner $$corner --samples $(MONITOR_SAMPLES) \
+			-j $(MONITOR_JOBS) --out build/monitor_mismatch/$$corner > build/monitor_mismatch/$$corner.log || status=1; \
+	done; \
+	$(PYTHON) -m jalstim.levels $(foreach corner,$(MONITOR_CORNERS),build/monitor_mismatch/$(corner)) \
+		> build/monitor_mismatch/levels.txt || status=1; \
+	cat build/monitor_mismatch/levels.txt; exit $$status
 
 # LONG TRAINS
 # Outside CI: the model over 10,000 frames at each current, one channel for each

@@ -52,22 +52,29 @@ xoutp OFF SUPI VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=
 cwire OFF VSS 20f ; wire estimate to the shifters
 
 * WARNING REFERENCE
-* A copy of the reference branch. Sharing REF put this branch's gates on it,
-* and OFF then rose late in a fast sag at ss and 0 C.
-xwref WREF WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xref
-xwsrc WREF VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as xsrc
+* A reference branch of its own. Sharing REF put this branch's gates on it,
+* and OFF then rose late in a fast sag at ss and 0 C. Every threshold of the
+* branch adds to the warning's level at nanoamperes, so each device has area
+* in proportion to its share of the mismatch spread.
+* The large PMOS gates couple WREF up with a VDD step, and the sense would
+* then pull WLOW down until the native current had discharged WREF. xcwref
+* keeps WREF near its settled level, so OK stays low after a step under the
+* trip.
+xwref WREF WREF VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=2 nf=16 ad=0.9744 as=1.0962 pd=11.36 ps=12.78   ; sets WREF and the mirror, so its threshold counts about three times
+xwsrc WREF VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt w=16 l=4 nf=16 ad=2.32 as=2.61 pd=20.64 ps=23.22   ; sixteen units of xsrc, so WREF and WLOW follow a 1.5 mV/us sag at ss and 0 C
+xcwref WREF VSS sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1   ; 0.13 pF, no OK pulse after a step to 1.1 V at any corner
 
 * WARNING DETECTOR
-* WLOW falls once VDD also covers a native drop, about 250 mV above the trip.
-* The drop is a native device against a native current, so the difference
-* holds over the corners.
-xwmir WLOW WREF VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84   ; three units of xwref
-xwsense WLOW WREF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; twice xsense's length
-xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.42 l=7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; sets the warning about 250 mV above the trip
+* WLOW falls once VDD covers a thin PMOS drop, a thick NMOS drop and a native
+* drop, about 250 mV above the trip. The drop is a native device against a
+* native current, so the difference holds over the corners.
+xwmir WLOW WREF VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=2 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1   ; half of xwref, small drain load on WLOW
+xwsense WLOW WREF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=3 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1   ; its gate loads WREF, so no longer than this
+xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.84 l=3.5 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   ; centres the level, 1.47 V rising at ss and 0 C to 1.56 V at ff and 70 C
 
 * WARNING HYSTERESIS
-* One more unit pulls WLOW up while WGOOD is low
-xwhmir WHYS WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; one unit, 47 to 92 mV
+* About an eighth more current pulls WLOW up while WGOOD is low
+xwhmir WHYS WREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=4 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   ; 16 to 29 mV
 xwhsw WLOW WGOOD WHYS VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; open while VDD is above the warning
 
 * WARNING INVERTERS
