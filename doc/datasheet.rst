@@ -48,8 +48,10 @@ Pins
    * - VDD_OK
      - out
      - Supply warning at core level, to the sequencer: high while VDD lies
-       above the warning level (1.428 to 1.477 V falling, 1.511 to 1.524 V
-       rising over the corners and crossings)
+       above the warning level. For nominal devices it falls at 1.409 to
+       1.542 V and rises at 1.495 to 1.563 V on a 1.5 mV/us ramp over the
+       corners and crossings. Over 240 mismatch samples at each corner it
+       rises at 1.445 to 1.587 V, so every sample rises below 1.62 V
    * - VDDH, VDDA
      - supply
      - One 4.5 to 5.5 V supply on two pins (bridge, engine). They must never be
@@ -131,19 +133,55 @@ may cut a pulse.
 Supply monitor
 --------------
 
-vddok watches the core rail with a reference of its own (a thin PMOS drop and
+vddok watches the core rail with references of its own (a thin PMOS drop and
 a thick NMOS drop on the current of a native device with its gate on its
-source), so its levels do not follow VDDH and move by a few tens of mV over
-the corners. Below its trip (1.198 to 1.221 V falling, 1.272 to 1.288 V
-rising, at every corner and crossing) OFF forces every level shifter's
-outputs to the state that opens every switch and holds inj low. The shifters
-still follow their inputs down to 0.60 to 0.84 V, at least 363 mV under the
-trip. 230 to 261 mV above the trip, VDD_OK warns the sequencer, which then
-starts no new frame, so a sag slower than about 1.5 mV/us ends the pulses
-whole before OFF opens the switches. A faster fall, such as a dip to 0 in
-0.1 us, can still cut a pulse, and the balance removes what it leaves
-(dip_residual row). The monitor draws about 12 nA at tt. The
-design notes give every level at every corner and crossing.
+source), so its levels do not follow VDDH. Below its trip OFF forces every
+level shifter's outputs to the state that opens every switch and holds inj
+low. Above its warning level VDD_OK is high, and when VDD_OK falls the
+sequencer starts no new frame. The monitor draws about 35 nA at tt.
+
+.. list-table:: Levels with nominal devices on a 1.5 mV/us ramp, at every corner and crossing (sag_block on 3ca33b9)
+   :header-rows: 1
+
+   * - Level
+     - Falling
+     - Rising
+   * - Trip (OFF)
+     - 1.198 to 1.221 V
+     - 1.272 to 1.286 V
+   * - Warning (VDD_OK)
+     - 1.409 to 1.542 V
+     - 1.495 to 1.563 V
+
+.. list-table:: Levels under mismatch, 240 samples at each of tt, ss_cold, ff_hot and ff, 70 C with both supplies low (make monitor-mismatch on 3ca33b9)
+   :header-rows: 1
+
+   * - Level
+     - Falling, at 1.5 mV/us
+     - Rising, at 0.2 mV/us
+   * - Trip (OFF)
+     - 1.069 to 1.292 V, 28 to 32 mV rms
+     - 1.152 to 1.350 V, 28 to 29 mV rms
+   * - Warning (VDD_OK)
+     - 1.380 to 1.568 V, 9.6 to 11.5 mV rms
+     - 1.445 to 1.587 V, 9.2 to 9.7 mV rms
+
+Every sample of that run raises VDD_OK below 1.62 V, the lowest core supply.
+The shifters follow their inputs down to 0.60 to 0.84 V with nominal
+devices, 234 mV under the lowest falling trip of the mismatch run. No
+mismatch run of the shifters was made.
+
+A frame that has started can still run for about 170 us after VDD_OK falls,
+so a sag ends the pulses whole only if VDD takes longer than that to fall
+from the warning to the trip. With nominal devices the warning falls 210 to
+326 mV above the trip (least at ss and 0 C), so a sag slower than about
+1.2 mV/us ends the pulses whole before OFF opens the switches. The trip and
+the warning come from separate references, and under mismatch the distance
+spreads by about 30 mV rms. In the mismatch run it was 131 mV at least
+(ss_cold), so only a sag slower than 0.77 mV/us ends the pulses whole in
+every sample. A faster fall, such as a dip to 0 in 0.1 us, can cut a pulse,
+and the balance removes what it leaves (dip_residual row). The design notes
+give every level at every corner and crossing and the mismatch run in full.
 
 Operating conditions
 --------------------

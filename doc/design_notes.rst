@@ -174,6 +174,42 @@ Stimulator and level shifters
   c258938, with C ss_cold and ss_cold_high_supply). The warning now has a
   reference branch of its own, at the cost of one more native current, and
   the trip's figures are within 0.5 mV of those of 5222063 again.
+- **Warning level spread by mismatch.** The warning branch ran at
+  nanoamperes in devices of 0.2 to 4 um^2, and only nominal devices had
+  been simulated. With 240 fixed-seed mismatch samples of the monitor bench
+  at ff, 70 C, VDD 1.62 V and VDDH 4.5 V, VDD_OK never rose in 6 samples and
+  rose at 1.620 V in one more (``signoff sim`` of benches/monitor.sp on
+  713e2ca, the rows warning_rise and warning_rise_low_supply). Scratch
+  copies of vddok with mismatch left in one device at a time (60 samples
+  at ff and 70 C on a 0.2 mV/us ramp) put 40.8 mV rms on xwref, whose
+  threshold sets both WREF and the mirror current, 15.7 mV on the native
+  source, 10.9 mV on the mirror, 9.7 mV on the sense, 7.1 mV on the
+  hysteresis unit and 5.0 mV on the native drop, 47 mV in all.
+
+  Each device now has area in proportion to its share. Scaling every device
+  with its W/L kept (sixteen times the PMOS area, four times the rest) gave
+  14.5 mV rms, but the level rose to 1.605 V at ff and 70 C and spread by
+  90 mV over the corners, and a longer sense added 17 mV of lag to the
+  falling warning in a 1.5 mV/us sag at ss and 0 C, since its gate loads
+  WREF. The mirror is therefore half of xwref, the hysteresis unit an
+  eighth of the mirror, the native source sixteen units of xsrc so that
+  WREF and WLOW keep up with a sag, and the native drop short enough to
+  centre the level. The large PMOS gates then coupled WREF up with a VDD
+  step, and in vddok_block OK rose for 11.8 us at ss_cold after the step to
+  1.1 V. A 0.13 pF MIM from WREF to VSS keeps OK low there at every corner
+  and at both supply crossings, and costs 13 mV of warning margin at ss and
+  0 C. In the same 240 samples of the monitor bench VDD_OK now rises at
+  1.539 to 1.587 V, sd 9.2 mV (on 3ca33b9).
+
+  The price is margin against the trip and current. With nominal devices
+  the warning falls 211 mV above the trip at ss_cold in sag_block, against
+  230 mV before, and the monitor draws 35.4 nA at tt and 257.7 nA at
+  ff_hot, against 11.6 and 91.0 nA (static_up_na, vddok_block on 3ca33b9).
+  Raising the level to win the margin back would bring the samples at ff
+  and 70 C closer to 1.62 V, about 1.5 mV there for each mV of margin. The
+  trip's own spread (sd about 30 mV) is unchanged, so the warning-to-trip
+  distance under mismatch is still short of the plan's 195 mV in some
+  samples (see Mismatch runs), and that item stays in signoff/pending.
 
 Subtractor and comparator
 -------------------------
@@ -398,6 +434,63 @@ for the positive and 3.7% rms for the negative slope, of which the copier's
 share is 0.8% rms. With the engine bench's VCASN from the IREF/40 line, the
 whole CI run of e660c25 gave 1.87 to 2.05 uA/mV.
 
+Supply monitor
+~~~~~~~~~~~~~~
+
+``make monitor-mismatch`` runs the block deck monitor_levels with 240
+samples (seeds 1 to 240) at tt, ss_cold, ff_hot and ff_hot_low_supply and
+writes build/monitor_mismatch/levels.txt. The deck loads vddok as the macro
+does, ramps VDD up at 0.2 mV/us, so that the rising levels are static, and
+down at 1.5 mV/us, the sag slope that the warning is set for, so that the
+falling levels and the warning margin (warning falling less trip falling)
+include the lag of such a sag. The table comes from ``make monitor-mismatch
+MONITOR_JOBS=4`` on the circuit of 3ca33b9 and gives the range and the
+standard deviation of each level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low_supply
+   * - Trip rising (V)
+     - 1.161 to 1.350, 28 mV
+     - 1.152 to 1.345, 29 mV
+     - 1.158 to 1.346, 28 mV
+     - 1.158 to 1.346, 28 mV
+   * - Trip falling (V)
+     - 1.104 to 1.292, 30 mV
+     - 1.069 to 1.279, 32 mV
+     - 1.105 to 1.285, 29 mV
+     - 1.107 to 1.287, 29 mV
+   * - Warning rising (V)
+     - 1.490 to 1.538, 9.3 mV
+     - 1.445 to 1.496, 9.7 mV
+     - 1.539 to 1.587, 9.2 mV
+     - 1.539 to 1.587, 9.2 mV
+   * - Warning falling (V)
+     - 1.460 to 1.513, 10 mV
+     - 1.380 to 1.440, 12 mV
+     - 1.520 to 1.565, 10 mV
+     - 1.515 to 1.568, 10 mV
+   * - Warning margin (mV)
+     - 191 to 371, mean 264
+     - 131 to 333, mean 211
+     - 258 to 431, mean 326
+     - 258 to 430, mean 326
+
+Every sample raises VDD_OK below 1.62 V, and below the 1.595 V trough of
+ripple on 1.62 V. The lowest falling trip, 1.069 V, lies 234 mV above the
+shifters' lowest working VDD with nominal devices (0.835 V at ss and 0 C),
+and no mismatch run of the shifters was made. The warning margin spreads by
+about 30 mV rms, almost all of it from the trip, whose reference is not
+shared with the warning. A frame can run for about 170 us after VDD_OK
+falls, so the least margin, 131 mV at ss_cold, ends the pulses whole in
+every sample only for sags slower than 0.77 mV/us. The plan's 195 mV in
+every sample is not met, and signoff/pending lists it.
+
 Corner crossings
 ----------------
 
@@ -497,12 +590,13 @@ ff, 70 C and 4.5 V, over the 5% budget, and the extracted hold missed its own
 copy_error_small_low_supply (1.15% extracted) and the whole circuit's row
 droop_low_supply (0.64%, ``signoff sim signoff/jalstim.toml droop --corner
 ff_hot --at temp=70 --at vdd=1.62 --at vddh=4.5``). Every figure of the
-table now meets its budget. The res and cap corners leave the bridge, shifters and
-supply monitor unchanged, because they hold no kit resistor or capacitor.
-vddok's largest static current, with its warning branch, is 91.0 nA at
-ff_rh (74.1 nA from VDD and 16.9 nA from VDDH), and lsup's 21 nA, also at
-ff_rh. At tt vddok draws 11.6 nA, about 20 nW of the balance path's power
-(``vddok_block`` on a76f500).
+table now meets its budget. The res and cap corners leave the bridge and
+shifters unchanged, because they hold no kit resistor or capacitor, and move
+the supply monitor's levels by 3 mV or less through the MIM on its warning
+reference (sag_block on 3ca33b9). vddok's largest static current is
+257.7 nA at ff_hot and ff_rh (240.8 nA from VDD and 16.9 nA from VDDH), and
+lsup's 21 nA, also at ff_rh. At tt vddok draws 35.4 nA, about 62 nW of the
+balance path's power (``vddok_block`` on 3ca33b9).
 
 Supply monitor against the shifters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -520,9 +614,9 @@ while IN is high, as in the sag above, and OFF in the sag is VDD when OFF
 rises there. The warning levels are the VDD at which OK crosses half of VDD
 on the same ramps, and the warning margin is the warning's falling level less
 the falling trip, the worst of the three VDDH. The main corners come from
-``signoff sim benches/blocks/blocks.toml sag_block --corner C`` and the
-crossings from ``make crossings CROSSING_BENCHES="sag_block vddok_block"``,
-all on a76f500.
+``signoff sim benches/blocks/blocks.toml sag_block --corner C``, and the
+crossings from the same command at each crossing, as ``make crossings
+CROSSING_BENCHES="sag_block vddok_block"`` runs it, all on 3ca33b9.
 
 .. list-table::
    :header-rows: 1
@@ -538,89 +632,89 @@ all on a76f500.
      - Warning margin (mV)
    * - tt
      - 1.221
-     - 1.281
+     - 1.282
      - 0.738
      - 483
      - 1.183
-     - 1.460
-     - 1.511
-     - 239
+     - 1.485
+     - 1.521
+     - 264
    * - ss_cold
      - 1.198
      - 1.285
      - 0.835
      - 363
-     - 1.075
-     - 1.428
-     - 1.519
-     - 230
+     - 1.076
+     - 1.409
+     - 1.497
+     - 211
    * - ff_hot
      - 1.216
      - 1.272
-     - 0.601
+     - 0.593
      - 615
      - 1.203
-     - 1.477
-     - 1.523
-     - 261
+     - 1.542
+     - 1.563
+     - 326
    * - ss_hi
      - 1.198
      - 1.285
      - 0.835
      - 363
      - 0.994
-     - 1.428
-     - 1.519
-     - 230
+     - 1.409
+     - 1.497
+     - 210
    * - ff_lo
      - 1.216
      - 1.272
      - 0.601
      - 615
-     - 1.206
-     - 1.477
-     - 1.524
-     - 261
+     - 1.205
+     - 1.542
+     - 1.563
+     - 326
    * - tt_rh
      - 1.221
-     - 1.281
+     - 1.282
      - 0.738
      - 483
      - 1.183
-     - 1.460
-     - 1.511
-     - 239
+     - 1.485
+     - 1.521
+     - 264
    * - tt_rl
      - 1.221
-     - 1.281
+     - 1.282
      - 0.738
      - 483
      - 1.183
-     - 1.460
-     - 1.511
-     - 239
+     - 1.485
+     - 1.520
+     - 265
    * - ss_rl
      - 1.198
      - 1.285
      - 0.835
      - 363
-     - 1.075
-     - 1.428
-     - 1.519
-     - 230
+     - 1.076
+     - 1.412
+     - 1.495
+     - 214
    * - ff_rh
      - 1.216
      - 1.272
-     - 0.601
+     - 0.593
      - 615
      - 1.203
-     - 1.477
-     - 1.523
-     - 261
+     - 1.542
+     - 1.563
+     - 326
 
-Against 5222063 the trips moved by 0.3 mV or less and OFF in the sag by
-1 mV or less, which lies within the bench's 200 ns step (up to 5.5 mV of VDD
-in the sag).
+Against a76f500, before the warning branch was resized, the trips and OFF
+in the sag moved by 1 mV or less, which lies within the bench's 200 ns step
+(up to 5.5 mV of VDD in the sag).
 
 The falling trip at VDDH 4.5 V and at 5.5 V differs by less than 0.01 mV at
 every corner (trip_vddh_shift_mv), because the detector runs from VDD alone.
@@ -633,15 +727,17 @@ detector charges LOW with a fraction of a nanoampere at ss and 0 C. That is
 still 159 mV above the shifters' lowest VDD, and OUT stays under 1 uV
 through every sag (sag_out_max_v).
 
-The warning falls at least 230 mV above the falling trip (ss, 0 C) and rises
-at least 71 mV under 1.595 V (warn_headroom_mv, ff, 70 C). Its hysteresis is
-51 mV at tt, 92 mV at ss and 47 mV at ff, and its levels at VDDH 4.5 V and
-5.5 V differ by less than 0.001 mV (warn_vddh_shift_mv). OK moves once each way
-on the ramps (ok_extra_edges_us is 0) and stays under 19 mV while OFF is
-high (ok_while_off_max_v). In the sag OK falls 7.8 to 13.8 us before OFF
-rises at every corner but ss_hi, where it falls at 1.04 V, 1.7 us ahead of
-OFF, because WLOW charges as slowly as LOW there. That sag falls about
-eighteen times faster than the one that the warning is for.
+The warning falls at least 210 mV above the falling trip (ss_hi and
+ss_cold) and rises at least 32 mV under 1.595 V (warn_headroom_mv, ff,
+70 C). Its hysteresis on these ramps is 36 mV at tt, 88 mV at ss and 21 mV
+at ff, most of it lag at ss and 0 C, and its levels at VDDH 4.5 V and 5.5 V
+differ by less than 0.1 mV (warn_vddh_shift_mv). OK moves once each way on
+the ramps (ok_extra_edges_us is 0) and stays under 3 mV while OFF is high
+(ok_while_off_max_v). In the fast sag OK falls 9.2 to 17.2 us before OFF
+rises at the tt and ff corners, and with OFF at the ss corners, because the
+MIM on WREF slows the warning there. That sag falls 12 to 18 times faster
+than the one that the warning is for, and no frame ends in its 40 us.
+The levels under mismatch are in Mismatch runs.
 
 Budgets of the plan
 -------------------

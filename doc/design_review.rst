@@ -334,3 +334,9 @@ was eased.
        ripple-currents runs the 1 mA group beside it, with its results in the
        design notes.
      - whole .ci/run, timed in the README; make ripple-currents
+   * - ff, 70 C, 1.62 V: VDD_OK never rose in 6 of 240 mismatch samples
+       (level 47 mV rms).
+     - high
+     - Warning devices sized by their share of the spread (9 mV rms) and
+       recentred.
+     - rows warning_rise, warning_rise_low_supply

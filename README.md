@@ -146,6 +146,7 @@ Other targets:
 | make layout | build/layout/CELL.mag and .gds from each script in layout/ |
 | make merged | build/merged/CELL.spice, Magic's extraction of each drawn block with each schematic instance's fingers as one multiplied finger |
 | make mismatch | the dead-zone bench with 200 samples at seeds 1 and 2, into build/mismatch/deadzone.txt |
+| make monitor-mismatch | the supply monitor's trip and warning levels with 240 samples at each corner and at ff, 70 C with both supplies low, into build/monitor_mismatch/levels.txt |
 | make long-train | the model over 10,000 frames at each current for every mismatch sample, into build/long_train/result.txt |
 | make plots | the datasheet's plots in doc/plots from signoff sim runs (needs make mismatch first) |
 | make crossings | each block bench at the corner crossings, into build/crossings.md |
