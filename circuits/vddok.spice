@@ -66,8 +66,7 @@ xcwref WREF VSS sky130_fd_pr__cap_mim_m3_1 w=8.1 l=8.1   ; 0.13 pF, no OK pulse 
 
 * WARNING DETECTOR
 * WLOW falls once VDD covers a thin PMOS drop, a thick NMOS drop and a native
-* drop, about 250 mV above the trip. The drop is a native device against a
-* native current, so the difference holds over the corners.
+* drop, 210 to 330 mV above the trip over the corners.
 xwmir WLOW WREF VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=2 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1   ; half of xwref, small drain load on WLOW
 xwsense WLOW WREF WDROP VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.36 l=3 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1   ; its gate loads WREF, so no longer than this
 xwdrop WDROP WDROP VSS VSS sky130_fd_pr__nfet_05v0_nvt w=0.84 l=3.5 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84   ; centres the level, 1.47 V rising at ss and 0 C to 1.56 V at ff and 70 C

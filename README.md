@@ -67,6 +67,20 @@ figures come from the CI run of 81297bd, which it names.
 
 ## CI time
 
+The whole CI run of 3ef6b4b, which adds the supply monitor's mismatch
+rows, exited 0 in a clean clone with an empty HOME and only /usr/local/bin,
+/usr/bin and /bin on PATH, but took 35 minutes 42 seconds on 8 cores and
+221.7 CPU minutes, over the 30 minutes and 150 CPU minutes that CI is
+allowed. The machine ran the same decks about three times slower than for
+the figures below: the stim deck alone at tt took 28.9 s on 3ef6b4b and
+31.8 s with the supply monitor of c59617b, against about 9 s then. The
+monitor bench's 420 single-sample runs summed 9 minutes of run time, the
+longest 3 s. The subtractor, comparator and hold ended in SIGNOFF PASS and
+jalstim in SIGNOFF OPEN, with 27 of 27 spec items passed and only the fault
+hold_cap_halved open, as before. The rows warning_rise and
+warning_rise_low_supply read 1.449 to 1.586 V over their 60 samples a corner
+and 1.539 to 1.587 V over the 240 samples at ff, 70 C, 1.62 V and 4.5 V.
+
 A whole-circuit frame (1 ms) costs about 4.5 s of CPU at tt, alone on this
 machine: the six-cycle train at 1 mA from +100 mV took 24.9 s for 5.23 ms,
 2.1 s of it reading the netlist (``signoff sim signoff/jalstim.toml train
