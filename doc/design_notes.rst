@@ -185,6 +185,10 @@ Stimulator and level shifters
   threshold sets both WREF and the mirror current, 15.7 mV on the native
   source, 10.9 mV on the mirror, 9.7 mV on the sense, 7.1 mV on the
   hysteresis unit and 5.0 mV on the native drop, 47 mV in all.
+  The monitor bench ramps VDD instead of sweeping it in DC, because a DC
+  sweep of four monitors at ff and 70 C read 1.538 V for one of them where
+  slow ramps of 0.05 to 1 mV/us all read 1.563 V, and it cost about seven
+  times the CPU of the 0.2 mV/us ramp (scratch decks on 713e2ca).
 
   Each device now has area in proportion to its share. Scaling every device
   with its W/L kept (sixteen times the PMOS area, four times the rest) gave
