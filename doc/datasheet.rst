@@ -50,8 +50,9 @@ Pins
      - Supply warning at core level, to the sequencer: high while VDD lies
        above the warning level. For nominal devices it falls at 1.409 to
        1.542 V and rises at 1.495 to 1.563 V on a 1.5 mV/us ramp over the
-       corners and crossings. Over 240 mismatch samples at each corner it
-       rises at 1.445 to 1.587 V, so every sample rises below 1.62 V
+       corners and crossings (sag_block). Over 240 mismatch samples at each
+       corner it rises at 1.445 to 1.587 V (make monitor-mismatch), so every
+       sample rises below 1.62 V. Both runs are on 3ca33b9
    * - VDDH, VDDA
      - supply
      - One 4.5 to 5.5 V supply on two pins (bridge, engine). They must never be
@@ -138,7 +139,8 @@ a thick NMOS drop on the current of a native device with its gate on its
 source), so its levels do not follow VDDH. Below its trip OFF forces every
 level shifter's outputs to the state that opens every switch and holds inj
 low. Above its warning level VDD_OK is high, and when VDD_OK falls the
-sequencer starts no new frame. The monitor draws about 35 nA at tt.
+sequencer starts no new frame. The monitor draws about 35 nA at tt
+(vddok_block on 3ca33b9).
 
 .. list-table:: Levels with nominal devices on a 1.5 mV/us ramp, at every corner and crossing (sag_block on 3ca33b9)
    :header-rows: 1
