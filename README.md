@@ -73,9 +73,12 @@ rows, exited 0 in a clean clone with an empty HOME and only /usr/local/bin,
 221.7 CPU minutes, over the 30 minutes and 150 CPU minutes that CI is
 allowed. The machine ran the same decks about three times slower than for
 the figures below: the stim deck alone at tt took 28.9 s on 3ef6b4b and
-31.8 s with the supply monitor of c59617b, against about 9 s then. The
-monitor bench's 420 single-sample runs summed 9 minutes of run time, the
-longest 3 s. The subtractor, comparator and hold ended in SIGNOFF PASS and
+31.8 s with the supply monitor of c59617b, against about 9 s then. A
+whole CI run of c59617b in a clean clone on the same machine, right after,
+also exited 0 and also missed the budget, with 31 minutes 53 seconds and
+194.4 CPU minutes. The monitor bench's 420 single-sample runs summed 9
+minutes of run time, the longest 3 s, and the gm and train benches ran 5
+and 6 minutes longer in sum beside them. The subtractor, comparator and hold ended in SIGNOFF PASS and
 jalstim in SIGNOFF OPEN, with 27 of 27 spec items passed and only the fault
 hold_cap_halved open, as before. The rows warning_rise and
 warning_rise_low_supply read 1.449 to 1.586 V over their 60 samples a corner
